@@ -1,0 +1,24 @@
+* load_step_sleep: 10 uA to 1 mA and back with 1 us edges, sleep range
+.include spice/abidingrail.spice
+
+vsup vs 0 {vdd}
+rsup vs vin 0.5
+vref vr 0 0.4
+rref vr vref 10k
+ibias 0 ibias 1u
+ribias ibias 0 100meg
+vrange vrg 0 0
+rrange vrg range 1k
+
+xdut vin vout 0 vref ibias range abidingrail
+xcload vout 0 cap_cmim w=182.6u l=182.6u
+iload vout 0 pwl(0 10u 10u 10u 11u 1m 20u 1m 21u 10u)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 5n 35u
+wrdata step.dat vout
+.endc
+.end

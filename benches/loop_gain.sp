@@ -1,0 +1,58 @@
+* loop_gain: regulation loop gain by Tian's probe at FB, both ranges over their loads
+.include spice/abidingrail.spice
+
+vsup vs 0 {vdd}
+rsup vs vin 0.5
+vref vr 0 0.4
+rref vr vref 10k
+ibias 0 ibias 1u
+ribias ibias 0 100meg
+vrange vrg 0 {vdd}
+rrange vrg range 1k
+
+* FB is opened between the divider tap (fbd) and the amplifier's gate (fb)
+xdut vin vout 0 vref ibias range fbd fb vq vq well well vp abidingrail_core
+vi fb fbd dc 0 ac 1
+ii 0 fb dc 0 ac 0
+xcload vout 0 cap_cmim w=182.6u l=182.6u
+iload vout 0 10m
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+foreach load 500u 1m 10m
+  alter iload dc=$load
+  alter vi acmag=1
+  alter ii acmag=0
+  ac dec 20 1 1g
+  let vx = v(fb)
+  let iv = i(vi)
+  wrdata lg_active_{$load}_v.dat vx iv
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 20 1 1g
+  let vx = v(fb)
+  let iv = i(vi)
+  wrdata lg_active_{$load}_i.dat vx iv
+end
+
+alter vrange dc=0
+foreach load 10u 100u 1m
+  alter iload dc=$load
+  alter vi acmag=1
+  alter ii acmag=0
+  ac dec 20 1 1g
+  let vx = v(fb)
+  let iv = i(vi)
+  wrdata lg_sleep_{$load}_v.dat vx iv
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 20 1 1g
+  let vx = v(fb)
+  let iv = i(vi)
+  wrdata lg_sleep_{$load}_i.dat vx iv
+end
+.endc
+.end

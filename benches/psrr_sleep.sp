@@ -1,0 +1,24 @@
+* psrr_sleep: supply rejection, sleep range, 1 mA
+.include spice/abidingrail.spice
+
+vsup vs 0 dc {vdd} ac 1
+rsup vs vin 0.5
+vref vr 0 0.4
+rref vr vref 10k
+ibias 0 ibias 1u
+ribias ibias 0 100meg
+vrange vrg 0 0
+rrange vrg range 1k
+
+xdut vin vout 0 vref ibias range abidingrail
+xcload vout 0 cap_cmim w=182.6u l=182.6u
+iload vout 0 1m
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+ac dec 20 5 20meg
+wrdata psrr.dat vin vout
+.endc
+.end

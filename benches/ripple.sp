@@ -1,0 +1,23 @@
+* ripple: 10 mV peak at 100 kHz on VIN, active range, 10 mA
+.include spice/abidingrail.spice
+
+vsup vs 0 dc {vdd} sin({vdd} 10m 100k 10u)
+rsup vs vin 0.5
+vref vr 0 0.4
+rref vr vref 10k
+ibias 0 ibias 1u
+ribias ibias 0 100meg
+vrange vrg 0 {vdd}
+rrange vrg range 1k
+
+xdut vin vout 0 vref ibias range abidingrail
+xcload vout 0 cap_cmim w=182.6u l=182.6u
+iload vout 0 10m
+
+.tran 20n 60u
+* the first two ripple periods let the feed-forward amplifier settle
+.meas tran well_below_source_max_v max par('v(vin)-v(xdut.well)') from=30u to=60u
+.meas tran ff_headroom_min_v min par('v(vin)-v(xdut.well)') from=30u to=60u
+.meas tran vout_ripple_pp_v pp v(vout) from=30u to=60u
+.meas tran vin_ripple_pp_v pp v(vin) from=30u to=60u
+.end

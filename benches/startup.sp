@@ -1,0 +1,34 @@
+* startup: VIN ramps from 0 in 10 us with no initial operating point, 1 mA load
+.include spice/abidingrail.spice
+
+* one chip in each range, side by side on the same ramp
+vsup vs 0 pwl(0 0 10u {vdd})
+vref vr 0 pwl(0 0 10u 0.4)
+ibias_a 0 ibias_a 1u
+ribias_a ibias_a 0 100meg
+ibias_s 0 ibias_s 1u
+ribias_s ibias_s 0 100meg
+vrange vrg 0 pwl(0 0 10u {vdd})
+
+rsup_a vs vin_a 0.5
+rref_a vr vref_a 10k
+rrange_a vrg range_a 1k
+xdut_a vin_a vout_a 0 vref_a ibias_a range_a abidingrail
+xcload_a vout_a 0 cap_cmim w=182.6u l=182.6u
+iload_a vout_a 0 1m
+
+rsup_s vs vin_s 0.5
+rref_s vr vref_s 10k
+rrange_s 0 range_s 1k
+xdut_s vin_s vout_s 0 vref_s ibias_s range_s abidingrail
+xcload_s vout_s 0 cap_cmim w=182.6u l=182.6u
+iload_s vout_s 0 1m
+
+.tran 20n 210u uic
+.meas tran vout_end_a avg v(vout_a) from=200u to=210u
+.meas tran vout_end_s avg v(vout_s) from=200u to=210u
+.meas tran drop_a max par('v(vin_a)-v(xdut_a.well)') from=0 to=210u
+.meas tran drop_s max par('v(vin_s)-v(xdut_s.well)') from=0 to=210u
+.meas tran vout_error_pct param='100*max(abs(vout_end_a-0.9), abs(vout_end_s-0.9))/0.9'
+.meas tran well_below_source_max_v param='max(drop_a, drop_s)'
+.end

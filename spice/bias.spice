@@ -1,0 +1,40 @@
+* bias: IBIAS mirror lines, range switching and bias-good
+.subckt bias VIN VSS IBIAS RANGE VBN VBNA ACT BGOOD BGOODB
+
+* IBIAS diode, the unit that every block's sinks copy
+xdia IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+* gate line filter against RANGE and supply kicks
+xrf  IBIAS VBN VSS rppd w=1u l=100u
+xcf  VBN VSS cap_cmim w=10u l=10u
+
+* range inverters, long channels for low shoot-through
+xi1p rangeb RANGE VIN VIN sg13_lv_pmos w=0.5u l=0.5u
+xi1n rangeb RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xi2p ACT rangeb VIN VIN sg13_lv_pmos w=0.5u l=0.5u
+xi2n ACT rangeb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* active line: a transmission gate from VBN, and a pull-down in sleep
+xtn VBN ACT VBNA VSS sg13_lv_nmos w=2u l=0.13u
+xtp VBN rangeb VBNA VIN sg13_lv_pmos w=2u l=0.13u
+xpd VBNA rangeb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* bias-good ramp: an eighth of IBIAS into 8 pF crosses VIN/2 in about 40 us
+xbn1 bgl VBN bg1 VSS sg13_lv_nmos w=1u l=2u
+xbn2 bg1 VBN bg2 VSS sg13_lv_nmos w=1u l=2u
+xbn3 bg2 VBN bg3 VSS sg13_lv_nmos w=1u l=2u
+xbn4 bg3 VBN bg4 VSS sg13_lv_nmos w=1u l=2u
+xbn5 bg4 VBN bg5 VSS sg13_lv_nmos w=1u l=2u
+xbn6 bg5 VBN bg6 VSS sg13_lv_nmos w=1u l=2u
+xbn7 bg6 VBN bg7 VSS sg13_lv_nmos w=1u l=2u
+xbn8 bg7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
+xbd bgl bgl VIN VIN sg13_lv_pmos w=1u l=1u
+xbs ramp bgl VIN VIN sg13_lv_pmos w=1u l=1u
+xbc ramp VSS cap_cmim w=73u l=73u
+
+* two inverters square the ramp
+xg1p BGOODB ramp VIN VIN sg13_lv_pmos w=0.5u l=1u
+xg1n BGOODB ramp VSS VSS sg13_lv_nmos w=0.5u l=1u
+xg2p BGOOD BGOODB VIN VIN sg13_lv_pmos w=0.5u l=0.5u
+xg2n BGOOD BGOODB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+
+.ends bias
