@@ -11,7 +11,8 @@ vrange vrg 0 {vdd}
 rrange vrg range 1k
 
 * FB is opened between the divider tap (fbd) and the amplifier's gate (fb)
-xdut vin vout 0 vref ibias range fbd fb vq vq well well vp abidingrail_core
+xdut vin vout 0 vref ibias range fbd fb vq vq well well vm vm vg vg vxq vxq vxt vxt vp
++ abidingrail_core
 vi fb fbd dc 0 ac 1
 ii 0 fb dc 0 ac 0
 xcload vout 0 cap_cmim w=182.6u l=182.6u

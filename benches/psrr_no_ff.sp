@@ -1,6 +1,9 @@
 * psrr_no_ff: supply rejection with the pass device's well on VP, loop alone, both ranges
 .include spice/abidingrail.spice
 
+* gmin stepping from the start, as in ff_loop
+.option noopiter
+
 vsup vs 0 dc {vdd} ac 1
 vref vr 0 0.4
 vrange vrg 0 {vdd}
@@ -11,7 +14,8 @@ rref_a vr vref_a 10k
 ibias_a 0 ibias_a 1u
 ribias_a ibias_a 0 100meg
 rrange_a vrg range_a 1k
-xdut_a vin_a vout_a 0 vref_a ibias_a range_a fbd_a fbd_a vq_a vq_a welld_a vp_a vp_a abidingrail_core
+xdut_a vin_a vout_a 0 vref_a ibias_a range_a fbd_a fbd_a vq_a vq_a welld_a vp_a vm_a vm_a
++ vg_a vg_a vxq_a vxq_a vxt_a vxt_a vp_a abidingrail_core
 xcload_a vout_a 0 cap_cmim w=182.6u l=182.6u
 iload_a vout_a 0 10m
 
@@ -21,11 +25,13 @@ rref_s vr vref_s 10k
 ibias_s 0 ibias_s 1u
 ribias_s ibias_s 0 100meg
 rrange_s 0 range_s 1k
-xdut_s vin_s vout_s 0 vref_s ibias_s range_s fbd_s fbd_s vq_s vq_s welld_s vp_s vp_s abidingrail_core
+xdut_s vin_s vout_s 0 vref_s ibias_s range_s fbd_s fbd_s vq_s vq_s welld_s vp_s vm_s vm_s
++ vg_s vg_s vxq_s vxq_s vxt_s vxt_s vp_s abidingrail_core
 xcload_s vout_s 0 cap_cmim w=182.6u l=182.6u
 iload_s vout_s 0 1m
 
 .control
+op
 ac dec 20 5 20meg
 let rejection_active = db(v(vin_a)/v(vout_a))
 let rejection_sleep = db(v(vin_s)/v(vout_s))

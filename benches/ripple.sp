@@ -14,10 +14,16 @@ xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 iload vout 0 10m
 
-.tran 20n 60u
+* The operating point is solved on its own first, because at ss and 0 C the transient's
+* own first solution fails where this one converges and is then reused.
+.control
+op
+tran 20n 60u
+let drop = v(vin) - v(xdut.well)
 * the first two ripple periods let the feed-forward amplifier settle
-.meas tran well_below_source_max_v max par('v(vin)-v(xdut.well)') from=30u to=60u
-.meas tran ff_headroom_min_v min par('v(vin)-v(xdut.well)') from=30u to=60u
-.meas tran vout_ripple_pp_v pp v(vout) from=30u to=60u
-.meas tran vin_ripple_pp_v pp v(vin) from=30u to=60u
+meas tran well_below_source_max_v max drop from=30u to=60u
+meas tran ff_headroom_min_v min drop from=30u to=60u
+meas tran vout_ripple_pp_v pp v(vout) from=30u to=60u
+meas tran vin_ripple_pp_v pp v(vin) from=30u to=60u
+.endc
 .end

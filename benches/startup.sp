@@ -15,14 +15,15 @@ rref_a vr vref_a 10k
 rrange_a vrg range_a 1k
 xdut_a vin_a vout_a 0 vref_a ibias_a range_a abidingrail
 xcload_a vout_a 0 cap_cmim w=182.6u l=182.6u
-iload_a vout_a 0 1m
+* a resistor, so the load draws no current before the output is up
+rload_a vout_a 0 900
 
 rsup_s vs vin_s 0.5
 rref_s vr vref_s 10k
 rrange_s 0 range_s 1k
 xdut_s vin_s vout_s 0 vref_s ibias_s range_s abidingrail
 xcload_s vout_s 0 cap_cmim w=182.6u l=182.6u
-iload_s vout_s 0 1m
+rload_s vout_s 0 900
 
 .tran 20n 210u uic
 .meas tran vout_end_a avg v(vout_a) from=200u to=210u

@@ -1,13 +1,15 @@
 * AbidingRail top level: blocks, estimated wire loads and the pass device's well junction
 
-* The loop benches open the regulation loop at FB and the servo loop at VQ, and one recorded
-* run drives the pass device's well from VP instead of the feed-forward amplifier, so the core
-* brings both ends of each out. abidingrail below joins them.
+* The loop benches open each feedback loop between a driven node and the gate it drives, and
+* one recorded run drives the pass device's well from VP instead of the feed-forward amplifier,
+* so the core brings both ends of each out. abidingrail below joins every pair.
 .subckt abidingrail VIN VOUT VSS VREF IBIAS RANGE
-xcore VIN VOUT VSS VREF IBIAS RANGE FB FB VQ VQ WELL WELL VP abidingrail_core
+xcore VIN VOUT VSS VREF IBIAS RANGE FB FB VQ VQ WELL WELL VM VM VG VG VXQ VXQ VXT VXT VP
++ abidingrail_core
 .ends abidingrail
 
-.subckt abidingrail_core VIN VOUT VSS VREF IBIAS RANGE FBD FB VQD VQ WELLD WELL VP
+.subckt abidingrail_core VIN VOUT VSS VREF IBIAS RANGE FBD FB VQD VQ WELLD WELL VM VMI VG VGI
++ VXQ VXQI VXT VXTI VP
 
 * bias and range
 xbias VIN VSS IBIAS RANGE VBN VBNA ACT BGOOD BGOODB bias
@@ -20,8 +22,9 @@ xpass VIN GATE VOUT WELL SENSE pass_device
 xbleed VIN VSS VOUT WELL bleeder
 
 * feed-forward path
-xlev  VIN VSS VREF VBN VBNA BGOOD BGOODB WELLD VP VQD VPT level_shift
-xff   VIN VSS VP VQ VTRK WELLD VBN VBNA ff_amp
+xlev  VIN VSS VREF VBN VBNA BGOOD BGOODB WELLD VP VQD VPT VG VGI VXQ VXQI VXT VXTI
++ level_shift
+xff   VIN VSS VP VQ VTRK WELLD VBN VBNA VM VMI ff_amp
 xtrk  VIN VSS VOUT VPT SENSE VTRK VBN VBNA load_tracker
 
 * well to substrate junction of the pass device's own n-well (planned 130 um x 110 um for 2.9 mm)

@@ -3,20 +3,28 @@
 
 * IBIAS diode, the unit that every block's sinks copy
 xdia IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
-* gate line filter against RANGE and supply kicks
+* gate line filter against RANGE and supply kicks; 4 pF holds VBN while VBNA charges from it
 xrf  IBIAS VBN VSS rppd w=1u l=100u
-xcf  VBN VSS cap_cmim w=10u l=10u
+xcf  VBN VSS cap_cmim w=51.6u l=51.6u
 
-* range inverters, long channels for low shoot-through
+* range gates, long channels for low shoot-through
+* The active legs join only once BGOOD is up, so during the supply ramp every block runs on
+* its sleep current and the feed-forward amplifier's 16 uA sink cannot pull the well down
+* before its output device has the headroom to hold it.
 xi1p rangeb RANGE VIN VIN sg13_lv_pmos w=0.5u l=0.5u
-xi1n rangeb RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+xi1q rangeb BGOOD VIN VIN sg13_lv_pmos w=0.5u l=0.5u
+xi1n rangeb RANGE rgs VSS sg13_lv_nmos w=0.5u l=0.5u
+xi1m rgs BGOOD VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xi2p ACT rangeb VIN VIN sg13_lv_pmos w=0.5u l=0.5u
 xi2n ACT rangeb VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * active line: a transmission gate from VBN, and a pull-down in sleep
-xtn VBN ACT VBNA VSS sg13_lv_nmos w=2u l=0.13u
-xtp VBN rangeb VBNA VIN sg13_lv_pmos w=2u l=0.13u
-xpd VBNA rangeb VSS VSS sg13_lv_nmos w=1u l=0.13u
+* Long channels and 1 pF make VBNA move over about 2 us, so the active legs join and
+* leave slowly enough for every loop to follow a range change.
+xtn VBN ACT VBNA VSS sg13_lv_nmos w=0.15u l=30u
+xtp VBN rangeb VBNA VIN sg13_lv_pmos w=0.15u l=30u
+xpd VBNA rangeb VSS VSS sg13_lv_nmos w=0.15u l=8u
+xca VBNA VSS cap_cmim w=25.8u l=25.8u
 
 * bias-good ramp: an eighth of IBIAS into 8 pF crosses VIN/2 in about 40 us
 xbn1 bgl VBN bg1 VSS sg13_lv_nmos w=1u l=2u

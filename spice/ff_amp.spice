@@ -1,19 +1,24 @@
 * feed-forward amplifier
-.subckt ff_amp VIN VSS VP VQ VTRK WELL VBN VBNA
+.subckt ff_amp VIN VSS VP VQ VTRK WELL VBN VBNA VM VMI
+* VM is the gain network's tap and VMI the amplifier's (-) gate; the top level joins them,
+* and the loop bench opens the amplifier's loop between them.
 
 * gain network
-xr2a WELL VR2A VSS rppd w=0.5u l=393.5u ; R2, five units
+* R2 of six units puts K near 6 at 10 mA, under the optimum of about 7 (ff_gain run);
+* seven units gave no operating point at ss and 0 C and too little margin in sleep at ff
+xr2a WELL VR2A VSS rppd w=0.5u l=393.5u
 xr2b VR2A VR2B VSS rppd w=0.5u l=393.5u
 xr2c VR2B VR2C VSS rppd w=0.5u l=393.5u
 xr2d VR2C VR2D VSS rppd w=0.5u l=393.5u
-xr2e VR2D VM VSS rppd w=0.5u l=393.5u
+xr2e VR2D VR2E VSS rppd w=0.5u l=393.5u
+xr2f VR2E VM VSS rppd w=0.5u l=393.5u
 xr1a VM VNR VSS rppd w=0.5u l=393.5u ; R1a, one unit
-xrff VNR VTRK VQ VQ sg13_lv_pmos w=2u l=1u ; r_ff, tracker diode length, K of 5 at 10 mA
+xrff VNR VTRK VQ VQ sg13_lv_pmos w=2u l=1u ; r_ff, tracker diode length, K near 6 at 10 mA
 xrpar VNR VQ VSS rppd w=0.5u l=262u ; 133 kOhm, K of 4 at light load
 
 * input pair
 xinp VN1 VP VTL VSS sg13_lv_nmos w=2u l=2u ; VGS near 0.33 V for drain headroom
-xinm VN0 VM VTL VSS sg13_lv_nmos w=2u l=2u
+xinm VN0 VMI VTL VSS sg13_lv_nmos w=2u l=2u
 xld VN0 VN0 VIN VIN sg13_lv_pmos w=20u l=0.5u ng=2 ; low VSG load
 xlo VN1 VN0 VIN VIN sg13_lv_pmos w=20u l=0.5u ng=2 ; matches xld
 xit1 VTL VBN ITS1 VSS sg13_lv_nmos w=1u l=2u ; 1/2 uA sleep tail

@@ -1,11 +1,13 @@
 * level shift, well servo and its followers
-.subckt level_shift VIN VSS VREF VBN VBNA BGOOD BGOODB WELL VP VQ VPT
+.subckt level_shift VIN VSS VREF VBN VBNA BGOOD BGOODB WELL VP VQ VPT VG VGI VXQ VXQI VXT VXTI
+* Each inner loop is opened for its bench between a driven node and the gate it drives
+* (VG and VGI, VXQ and VXQI, VXT and VXTI); the top level joins each pair.
 
 * VREF across R_a, same current through R_b
 xra1 VX VRA VSS rppd w=0.5u l=393.5u ; R_a, two 200 kOhm units
 xra2 VRA VSS VSS rppd w=0.5u l=393.5u
 xrb VIN VP VSS rppd w=0.5u l=393.5u ; R_b, one unit
-xsink VP VG VX VSS sg13_lv_nmos w=1u l=4u ; VG near the load diode, so the pair drains match
+xsink VP VGI VX VSS sg13_lv_nmos w=1u l=4u ; VG near the load diode, so the pair drains match
 
 * VP error amplifier
 xera VRD VREF VRT VSS sg13_lv_nmos w=4u l=4u ; low VGS leaves the tail 0.2 V
@@ -62,7 +64,7 @@ xvc8 VCS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 
 * VQ flipped voltage follower
 xfq VXQ VINT VQ VQ sg13_lv_pmos w=1u l=0.5u ; well on its source, VIN in the well would reach VQ
-xfqo VQ VXQ VIN VIN sg13_lv_pmos w=1u l=2u ; VSG of 0.3 V or more keeps xfq saturated at ff, 85 C
+xfqo VQ VXQI VIN VIN sg13_lv_pmos w=1u l=2u ; VSG of 0.3 V or more keeps xfq saturated at ff, 85 C
 xfq1 VXQ VBN FQS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA, fixed in both ranges
 xfq2 FQS1 VBN FQS2 VSS sg13_lv_nmos w=1u l=2u
 xfq3 FQS2 VBN FQS3 VSS sg13_lv_nmos w=1u l=2u
@@ -76,7 +78,7 @@ xcxq VXQ VIN cap_cmim w=8u l=8u ; 0.1 pF, dominant pole of the follower loop
 
 * VPT follower for the tracker diode
 xft VXT VINT VPT VPT sg13_lv_pmos w=1u l=0.5u ; matched to xfq
-xfto VPT VXT VIN VIN sg13_lv_pmos w=1u l=2u ; sources the tracker diode current
+xfto VPT VXTI VIN VIN sg13_lv_pmos w=1u l=2u ; sources the tracker diode current
 xft1 VXT VBN FTS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA, as xfq
 xft2 FTS1 VBN FTS2 VSS sg13_lv_nmos w=1u l=2u
 xft3 FTS2 VBN FTS3 VSS sg13_lv_nmos w=1u l=2u
@@ -107,9 +109,7 @@ xaop VAO BGOODB VIN VIN sg13_lv_pmos w=0.5u l=0.13u ; parks VAO at VIN, so xasw 
 xasw VAO BGOODB VINT VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * WELL held at VIN until BGOOD
-xwsw WELL VWG VIN VIN sg13_lv_pmos w=10u l=0.13u ; holds WELL against the 16 uA sink
-* The switch gate ramps slowly, because a hard release leaves ff_amp saturated and
-* its output sink drops WELL into forward bias before the loop recovers.
-xwgc VWG VSS BGOOD VIN sg13_lv_pmos w=0.15u l=30u ; weak charger from BGOOD
-xcwg VWG VSS cap_cmim w=58u l=58u ; 5 pF
+* The pull-up only keeps the well from floating before the bias is up. It is weak, so that
+* ff_amp holds the well at VP against it once biased, and BGOOD releases it with no step.
+xwsw WELL BGOOD VIN VIN sg13_lv_pmos w=0.15u l=4u
 .ends level_shift
