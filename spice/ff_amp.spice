@@ -14,7 +14,7 @@ xr2e VR2D VR2E VSS rppd w=0.5u l=393.5u
 xr2f VR2E VM VSS rppd w=0.5u l=393.5u
 xr1a VM VNR VSS rppd w=0.5u l=393.5u ; R1a, one unit
 xrff VNR VTRK VQ VQ sg13_lv_pmos w=2u l=1u ; r_ff, tracker diode length, K near 6 at 10 mA
-xrpar VNR VQ VSS rppd w=0.5u l=262u ; 133 kOhm, K of 4 at light load
+xrpar VNR VQ VSS rppd w=0.5u l=131u ; 67 kOhm, K near 5.5 at light load
 
 * input pair
 xinp VN1 VP VTL VSS sg13_lv_nmos w=2u l=2u ; VGS near 0.33 V for drain headroom
@@ -33,7 +33,7 @@ xosa WELL VBNA VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; 16 uA active
 
 * Miller compensation
 xrz VN1 VNZ VSS rppd w=0.5u l=79u ; 40 kOhm nulling
-xcc VNZ WELL cap_cmim w=18.3u l=18.3u ; 0.5 pF, loop crossover near 1.7 MHz
+xcc VNZ WELL cap_cmim w=20u l=20u ; 0.6 pF, loop crossover near 1.2 MHz
 
 * upper clamp, WELL above VP by 8:1
 xcua VCU WELL VCUT VSS sg13_lv_nmos w=1u l=4u ; 8:1 puts the threshold near 75 mV

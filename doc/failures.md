@@ -13,3 +13,55 @@ With the cascoded output the amplifier needs EAOUT above about 0.35 V, and the g
 ## Sleep current over budget
 
 The first bias legs used single long devices for fractions of the 1 uA unit. The lv NMOS threshold falls with length, so an L = 8 um device took 0.39 uA instead of 0.25 uA, and the sleep current of the regulation loop alone came to 11.3 uA (quiescent bench, tt, with the feed-forward path left out). Fractions are now stacks of eight unit devices in series, which give 0.24 uA per four and hold within 5% over the three corners, and the sleep legs were cut to an eighth of a unit. The loop alone now draws 4.7 uA in sleep and 55 uA in the active range (same bench).
+
+## Start-up: the well dropped 0.45 V when bias-good rose
+
+The first level shift tied WELL to VIN through a strong switch until BGOOD. ff_amp, already biased, fought the switch: its output device turned off, its 16 uA sink pulled on the switch, and its upper clamp saturated. When the switch let go, WELL fell to 0.45 to 0.52 V below VIN for about a microsecond (startup bench, tt, active range). Gating ff_amp's sinks and clamps with BGOOD made it worse, because the well then slewed down from VIN faster than the amplifier recovered. The fix has two parts. The pull-up is now weak (w = 0.15 um, l = 4 um), so that it only keeps the well from floating before the bias is up and ff_amp holds the well at VP against it once biased. The active legs join only after BGOOD (a NAND of RANGE and BGOOD in bias) and VBNA now ramps over about 2 us, so during the supply ramp ff_amp runs on its 0.5 uA sleep sink. The startup bench now gives 0.252 V at tt and 0.285 V at ss and 0 C, against the limit of 0.3 V.
+
+## K below the optimum
+
+The first gain network gave K = 5.1 at 10 mA (ff_gain run, tt), while the pass device's optimum K = 1 + (gm + gds)/gmb is 6.4 to 6.9 over 0.5 to 10 mA at tt and 6.9 to 7.4 at ss and 0 C. The pass device is twice the planned width, because the tables gave 2.88 mm for 10 mA with 20% spare at ss, and its intrinsic gain moves K up. Seven R2 units gave K = 6.6 to 6.8 and 51.7 dB at 100 kHz (psrr bench, tt), but then the operating point at ss and 0 C no longer converged and ff_amp's margin in sleep at ff fell to 41 degrees. Six units are used (K = 4.9 to 6.0, ff_gain run, tt).
+
+## Operating point at ss, 0 C and 10 mA
+
+Benches that solve their operating point from scratch at 10 mA at the slow corner can fail (gmin stepping, source stepping and the transient fallback all end in NaN), while a dc sweep of the load from 0.5 mA reaches the same point by continuation (regulation and well_level converge at every corner). The cause is the error amplifier's output at its lower rail there (see the cascode headroom note): the loop has almost no gain left and Newton's method finds no path in. More iterations (itl1 and itl6 at 1000) fixed the regulation and well_level failures of the mismatch runs, and gmin stepping from the start (noopiter) fixed ff_loop and level_loop, but psrr and ripple at the slow corner still fail to converge. The operating point does not move with gmin between 1e-12 and 1e-15 S where it converges (ripple deck, ss, 0 C: WELL 945.893 mV in both).
+
+## Range change
+
+A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open.
+
+# Attempts on rows still missed
+
+Each figure names its bench and corner; all are from the schematic.
+
+## psrr_10hz (at least 46 dB), missed at ss, 0 C
+
+1. Plain current-mirror OTA: 27 dB at tt with the well following VIN (loop alone, first bench on the loop).
+2. Low-voltage cascodes on both output branches: 43 dB at tt with the 1.5 mm pass device, then 58 dB at tt with a wider follower (buf_w = 54 um) and the 2.88 mm pass device; 14 dB at ss, 0 C, because the error amplifier's output sits at 0.14 V there, below the cascode's headroom.
+3. Pass device resized from the tables (2.88 mm): 58.6 dB at tt, 65.5 dB at ff, 13.8 dB at ss (psrr bench, last run below).
+
+The analysis: with a ground-referenced gate the 10 Hz rejection is about the feedback factor (0.44) times the amplifier's gain, so the amplifier needs about 55 dB at every corner. At ss, 0 C, VIN = 1.15 V and 10 mA the gate sits near 0.58 V and the follower takes 0.44 V, which leaves about 0.14 V for the amplifier's output. A cascoded sink needs about 0.35 V, and the lv NMOS without a cascode gives under 40 dB. The ways out are a lower follower VSG (a bulk-driven follower), a pass device about four times wider, or an output sink that keeps its gain at 0.15 V. None is built yet.
+
+## psrr_100khz (at least 32 dB), missed at ss, 0 C
+
+1. K = 5.1 (five R2 units): 38.0 dB at tt, 22.6 dB at ss.
+2. K = 6.7 (seven units): 51.7 dB at tt; no operating point at ss.
+3. K = 6.0 (six units): 45.3 dB at tt, 33.8 dB at ff; no operating point at ss.
+
+The loop alone gives 26.6 dB at tt (psrr_no_ff run), so the row rests on the feed-forward and on the loop's gain at 100 kHz, which at ss is cut by the error amplifier's output at its rail, as for psrr_10hz.
+
+## psrr_sleep_10khz (at least 30 dB), missed at ff, 85 C
+
+1. K = 4.4 in sleep (five units): 33.4 dB at tt, 29.4 dB at ff.
+2. K seven units: 42.3 dB at tt, 30.2 dB at ff.
+3. K six units: 36.9 dB at tt, 29.8 dB at ff.
+
+In sleep K is set mostly by the rppd across r_ff, because the replica current is small, so it stays well under the optimum of about 6.4.
+
+## pm_ff_amp (at least 45 degrees), missed at ff, 85 C in sleep
+
+1. Five R2 units: 56.7 degrees at tt (ff_loop bench).
+2. Seven units: 41.5 degrees at ff, sleep, 10 uA.
+3. Six units: 44.9 degrees at ff, sleep, 10 uA; 56.1 degrees at tt.
+
+The sleep tail of ff_amp (0.5 uA) puts its second pole close to the crossover at ff. A larger Miller capacitor or more sleep current in the output stage would trade the ff_amp's bandwidth against this margin.
