@@ -20,11 +20,11 @@ The first level shift tied WELL to VIN through a strong switch until BGOOD. ff_a
 
 ## K below the optimum
 
-The first gain network gave K = 5.1 at 10 mA (ff_gain run, tt), while the pass device's optimum K = 1 + (gm + gds)/gmb is 6.4 to 6.9 over 0.5 to 10 mA at tt and 6.9 to 7.4 at ss and 0 C. The pass device is twice the planned width, because the tables gave 2.88 mm for 10 mA with 20% spare at ss, and its intrinsic gain moves K up. Seven R2 units gave K = 6.6 to 6.8 and 51.7 dB at 100 kHz (psrr bench, tt), but then the operating point at ss and 0 C no longer converged and ff_amp's margin in sleep at ff fell to 41 degrees. Six units are used (K = 4.9 to 6.0, ff_gain run, tt).
+The first gain network gave K = 5.1 at 10 mA (ff_gain run, tt), while the pass device's optimum K = 1 + (gm + gds)/gmb is 6.4 to 6.9 over 0.5 to 10 mA at tt and 6.9 to 7.4 at ss and 0 C. The pass device is twice the planned width, because the tables gave 2.88 mm for 10 mA with 20% spare at ss, and its intrinsic gain moves K up. Seven R2 units gave K = 6.6 to 6.8 and 51.7 dB at 100 kHz (psrr bench, tt), but then the operating point at ss and 0 C no longer converged and ff_amp's margin in sleep at ff fell to 41 degrees. Six units are used, and with 67 kOhm across r_ff K is 5.4 to 6.0 over 0.5 to 10 mA (ff_gain run, tt).
 
 ## Operating point at ss, 0 C and 10 mA
 
-Benches that solve their operating point from scratch at 10 mA at the slow corner can fail (gmin stepping, source stepping and the transient fallback all end in NaN), while a dc sweep of the load from 0.5 mA reaches the same point by continuation (regulation and well_level converge at every corner). The cause is the error amplifier's output at its lower rail there (see the cascode headroom note): the loop has almost no gain left and Newton's method finds no path in. More iterations (itl1 and itl6 at 1000) fixed the regulation and well_level failures of the mismatch runs, and gmin stepping from the start (noopiter) fixed ff_loop and level_loop, but psrr and ripple at the slow corner still fail to converge. The operating point does not move with gmin between 1e-12 and 1e-15 S where it converges (ripple deck, ss, 0 C: WELL 945.893 mV in both).
+Benches that solve their operating point from scratch at 10 mA at the slow corner can fail (gmin stepping, source stepping and the transient fallback all end in NaN), while a dc sweep of the load from 0.5 mA reaches the same point by continuation (regulation and well_level converge at every corner). The cause is the error amplifier's output at its lower rail there (see the cascode headroom note): the loop has almost no gain left and Newton's method finds no path in. More iterations (itl1 and itl6 at 1000, and itl2 at 500 for the dc sweeps) fixed the regulation and well_level failures of the mismatch runs, gmin stepping from the start (noopiter) fixed ff_loop, level_loop and psrr_no_ff, and ripple now solves its operating point on its own before the transient. With the final gain network every bench converges at ss and 0 C, but the margin is thin. The operating point does not move with gmin between 1e-12 and 1e-15 S where it converges (ripple deck, ss, 0 C: WELL 945.893 mV in both).
 
 ## Range change
 
@@ -38,7 +38,7 @@ Each figure names its bench and corner; all are from the schematic.
 
 1. Plain current-mirror OTA: 27 dB at tt with the well following VIN (loop alone, first bench on the loop).
 2. Low-voltage cascodes on both output branches: 43 dB at tt with the 1.5 mm pass device, then 58 dB at tt with a wider follower (buf_w = 54 um) and the 2.88 mm pass device; 14 dB at ss, 0 C, because the error amplifier's output sits at 0.14 V there, below the cascode's headroom.
-3. Pass device resized from the tables (2.88 mm): 58.6 dB at tt, 65.5 dB at ff, 13.8 dB at ss (psrr bench, last run below).
+3. Pass device resized from the tables (2.88 mm): 58.6 dB at tt, 65.5 dB at ff, 13.6 dB at ss (psrr bench).
 
 The analysis: with a ground-referenced gate the 10 Hz rejection is about the feedback factor (0.44) times the amplifier's gain, so the amplifier needs about 55 dB at every corner. At ss, 0 C, VIN = 1.15 V and 10 mA the gate sits near 0.58 V and the follower takes 0.44 V, which leaves about 0.14 V for the amplifier's output. A cascoded sink needs about 0.35 V, and the lv NMOS without a cascode gives under 40 dB. The ways out are a lower follower VSG (a bulk-driven follower), a pass device about four times wider, or an output sink that keeps its gain at 0.15 V. None is built yet.
 
@@ -47,21 +47,10 @@ The analysis: with a ground-referenced gate the 10 Hz rejection is about the fee
 1. K = 5.1 (five R2 units): 38.0 dB at tt, 22.6 dB at ss.
 2. K = 6.7 (seven units): 51.7 dB at tt; no operating point at ss.
 3. K = 6.0 (six units): 45.3 dB at tt, 33.8 dB at ff; no operating point at ss.
+4. Six units with 67 kOhm across r_ff and itl2 at 500: 46.1 dB at tt, 34.0 dB at ff, 30.1 dB at ss.
 
 The loop alone gives 26.6 dB at tt (psrr_no_ff run), so the row rests on the feed-forward and on the loop's gain at 100 kHz, which at ss is cut by the error amplifier's output at its rail, as for psrr_10hz.
 
-## psrr_sleep_10khz (at least 30 dB), missed at ff, 85 C
+## psrr_sleep_10khz and pm_ff_amp at ff and 85 C
 
-1. K = 4.4 in sleep (five units): 33.4 dB at tt, 29.4 dB at ff.
-2. K seven units: 42.3 dB at tt, 30.2 dB at ff.
-3. K six units: 36.9 dB at tt, 29.8 dB at ff.
-
-In sleep K is set mostly by the rppd across r_ff, because the replica current is small, so it stays well under the optimum of about 6.4.
-
-## pm_ff_amp (at least 45 degrees), missed at ff, 85 C in sleep
-
-1. Five R2 units: 56.7 degrees at tt (ff_loop bench).
-2. Seven units: 41.5 degrees at ff, sleep, 10 uA.
-3. Six units: 44.9 degrees at ff, sleep, 10 uA; 56.1 degrees at tt.
-
-The sleep tail of ff_amp (0.5 uA) puts its second pole close to the crossover at ff. A larger Miller capacitor or more sleep current in the output stage would trade the ff_amp's bandwidth against this margin.
+Both were missed and are now met. In sleep K is set mostly by the rppd across r_ff, because the replica current is small, and with 133 kOhm there K stayed near 4.4 against an optimum of about 6.4, which gave 29.4 to 29.8 dB at ff (psrr_sleep bench) with five to seven R2 units. With seven units ff_amp's margin in sleep at ff fell to 41.5 degrees, and with six units to 44.9 degrees (ff_loop bench), because the 0.5 uA sleep tail puts its second pole near the crossover. A 0.6 pF Miller capacitor (from 0.5 pF) and 67 kOhm across r_ff (from 133 kOhm) give 30.3 dB and 49.4 degrees at ff, and K = 5.4 to 6.0 over 0.5 to 10 mA at tt (ff_gain run).
