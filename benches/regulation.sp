@@ -1,6 +1,9 @@
 * regulation: dc output over both ranges' loads
 .include spice/abidingrail.spice
 
+* gmin stepping from the start finds more of the mismatch samples' operating points
+.option noopiter
+
 * supply, reference, bias and range pin as the chip sees them
 vsup vs 0 {vdd}
 rsup vs vin 0.5

@@ -1,6 +1,9 @@
 * well_level: dc drop from the pass source to its well over both ranges' loads
 .include spice/abidingrail.spice
 
+* gmin stepping from the start finds more of the mismatch samples' operating points
+.option noopiter
+
 vsup vs 0 {vdd}
 rsup vs vin 0.5
 vref vr 0 0.4

@@ -26,6 +26,10 @@ The first gain network gave K = 5.1 at 10 mA (ff_gain run, tt), while the pass d
 
 Benches that solve their operating point from scratch at 10 mA at the slow corner can fail (gmin stepping, source stepping and the transient fallback all end in NaN), while a dc sweep of the load from 0.5 mA reaches the same point by continuation (regulation and well_level converge at every corner). The cause is the error amplifier's output at its lower rail there (see the cascode headroom note): the loop has almost no gain left and Newton's method finds no path in. More iterations (itl1 and itl6 at 1000, and itl2 at 500 for the dc sweeps) fixed the regulation and well_level failures of the mismatch runs, gmin stepping from the start (noopiter) fixed ff_loop, level_loop and psrr_no_ff, and ripple now solves its operating point on its own before the transient. With the final gain network every bench converges at ss and 0 C, but the margin is thin. The operating point does not move with gmin between 1e-12 and 1e-15 S where it converges (ripple deck, ss, 0 C: WELL 945.893 mV in both).
 
+## Mismatch runs with no operating point
+
+In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90 runs find no operating point at the first load of their dc sweep (signoff run, schematic), mostly at ss and 0 C and a few at tt. ngspice names the area junction of the kit's well-to-substrate diode (ddnwpsub) in each of these. Without that diode the same runs converge, but the diode stands for the pass device's well capacitance and stays. Gmin stepping from the start (noopiter) and itl2 = 500 brought the count at ss from 13 to 11 of 30, and a series resistance of 1 kOhm or xd = 1 um on the diode fixed only some of them. The four rows stay open.
+
 ## Range change
 
 A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open.
