@@ -49,7 +49,7 @@ xnpb pcb ncb VSS VSS sg13_lv_nmos w=1u l=4u
 xppb pcb pcb VIN VIN sg13_lv_pmos w=2u l=4u
 
 * Miller capacitor and nulling resistor from VOUT
-* 3 pF sets the crossover near 4 MHz with 180 uS; 5 kOhm puts the zero near 10 MHz
+* 3 pF puts the crossover near 2 MHz with the 10.6 uA tail; 5 kOhm puts the zero near 10 MHz
 xcm EAOUT cmr cap_cmim w=44.7u l=44.7u
 xrm cmr VOUT VSS rppd w=1u l=19u
 
