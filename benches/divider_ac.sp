@@ -1,12 +1,17 @@
 * divider_ac: the feedback divider alone, loaded by the error amplifier's input
 .include spice/abidingrail.spice
 
-vsup vin 0 {vdd}
-vref vref 0 0.4
+vsup vs 0 {vdd}
+rsup vs vin 0.5
+vref vr 0 0.4
+rref vr vref 10k
 ibias 0 ibias 1u
-vrange range 0 {vdd}
+ribias ibias 0 100meg
+vrange vrg 0 {vdd}
+rrange vrg range 1k
 xbias vin 0 ibias range vbn vbna act bgood bgoodb bias
 
+* VOUT stands for the regulated output, whose impedance is low next to the divider's 900 kOhm
 vout vout 0 dc 0.9 ac 1
 xdiv vout fb 0 divider
 xea vin 0 vref fb eaout vhold vbn vbna error_amp

@@ -20,6 +20,8 @@ xpbd  tbias tbias VIN VIN sg13_lv_pmos w=2u l=2u
 xtail tail tbias VIN VIN sg13_lv_pmos w=10u l=2u ng=5
 
 * input pair in weak inversion, own well on the tail
+* sized for 10 uA a side (sizes.spice); it runs at 5.3 uA active and 0.3 uA in sleep,
+* deeper in weak inversion, which gives 0.4 V of common mode enough headroom
 * FB on (+): a rise of FB lifts EAOUT, which lifts GATE and lowers VOUT
 xinm dm VREF tail tail sg13_lv_pmos w={ea_pair_w} l=1u ng=4
 xinp dp FB   tail tail sg13_lv_pmos w={ea_pair_w} l=1u ng=4

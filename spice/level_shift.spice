@@ -110,6 +110,6 @@ xasw VAO BGOODB VINT VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * WELL held at VIN until BGOOD
 * The pull-up only keeps the well from floating before the bias is up. It is weak, so that
-* ff_amp holds the well at VP against it once biased, and BGOOD releases it with no step.
+* ff_amp holds the well near VP against it once biased, and its release at BGOOD is small.
 xwsw WELL BGOOD VIN VIN sg13_lv_pmos w=0.15u l=4u
 .ends level_shift

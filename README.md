@@ -27,8 +27,8 @@ The table gives the worst figure over the three corners (tt at 1.20 V and 27 C, 
 | PSRR at 10 kHz, sleep, 1 mA | at least 30 dB | 30.3 dB | ff | met |
 | well below source under 10 mV ripple at 100 kHz | at most 0.3 V | 0.251 V | ss | met |
 | feed-forward output below its supply under ripple | at least 0.1 V | 0.145 V | tt | met |
-| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.19 to 0.21 V where converged | | open, runs without an operating point |
-| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8887 to 0.9049 V at tt and ff | | open, runs at ss without an operating point |
+| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.168 to 0.218 V over the runs that converge | ff (low), ss (high) | missed low; some runs find no operating point |
+| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8834 to 0.9086 V over the runs that converge | ss (low), ff (high) | open, 11 runs at ss find no operating point |
 | load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 38.8 mV | ff | met |
 | settling within 1 % after the edge | at most 2 us | 0.085 us | ss | met |
 | regulation loop phase margin, active | at least 45 deg | 69.3 deg | ff | met |
@@ -44,7 +44,7 @@ The table gives the worst figure over the three corners (tt at 1.20 V and 27 C, 
 | whole circuit, settled output error, every corner | at most 4 % | 0.82 % | ss | met |
 | model against transistors, PSRR at 100 kHz | at most 3 dB | | | not built |
 
-The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. The recorded runs with no locked row gave, at tt: K = WELL/VIN of 5.4, 5.5 and 6.0 at 0.5, 1 and 10 mA against an optimum of 6.4, 6.5 and 6.9 (ff_gain, equal within 2% at 1 kHz and 100 kHz), 26.6 dB at 100 kHz and 24.8 dB in sleep at 10 kHz with the well on VP (psrr_no_ff), and a divider ratio of 0.444 that falls to 0.379 at 5 MHz with 6 degrees of lead (divider_ac). Every open item, with its figure and reason, is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
+The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. The recorded runs with no locked row gave, at tt: K = WELL/VIN of 5.4, 5.5 and 6.0 at 0.5, 1 and 10 mA against an optimum of 6.4, 6.5 and 6.9 (ff_gain, equal within 2% at 1 kHz and 100 kHz), 26.8 dB at 100 kHz and 24.8 dB in sleep at 10 kHz with the well on VP (psrr_no_ff), and a divider ratio of 0.444 that falls to 0.378 at 5 MHz with 6.4 degrees of lead (divider_ac). Every open item, with its figure and reason, is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
 
 ## How it works
 

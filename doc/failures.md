@@ -16,7 +16,7 @@ The first bias legs used single long devices for fractions of the 1 uA unit. The
 
 ## Start-up: the well dropped 0.45 V when bias-good rose
 
-The first level shift tied WELL to VIN through a strong switch until BGOOD. ff_amp, already biased, fought the switch: its output device turned off, its 16 uA sink pulled on the switch, and its upper clamp saturated. When the switch let go, WELL fell to 0.45 to 0.52 V below VIN for about a microsecond (startup bench, tt, active range). Gating ff_amp's sinks and clamps with BGOOD made it worse, because the well then slewed down from VIN faster than the amplifier recovered. The fix has two parts. The pull-up is now weak (w = 0.15 um, l = 4 um), so that it only keeps the well from floating before the bias is up and ff_amp holds the well at VP against it once biased. The active legs join only after BGOOD (a NAND of RANGE and BGOOD in bias) and VBNA now ramps over about 2 us, so during the supply ramp ff_amp runs on its 0.5 uA sleep sink. The startup bench now gives 0.252 V at tt and 0.285 V at ss and 0 C, against the limit of 0.3 V.
+The first level shift tied WELL to VIN through a strong switch until BGOOD. ff_amp, already biased, fought the switch: its output device turned off, its 16 uA sink pulled on the switch, and its upper clamp saturated. When the switch let go, WELL fell to 0.45 to 0.52 V below VIN for about a microsecond (startup bench, tt, active range). Gating ff_amp's sinks and clamps with BGOOD made it worse, because the well then slewed down from VIN faster than the amplifier recovered. The fix has two parts. The pull-up is now weak (w = 0.15 um, l = 4 um), so that it only keeps the well from floating before the bias is up and ff_amp holds the well at VP against it once biased. The active legs join only after BGOOD (a NAND of RANGE and BGOOD in bias) and VBNA now ramps over about 2 us, so during the supply ramp ff_amp runs on its 0.5 uA sleep sink. With the final gain network the startup bench gives 0.294 V at tt, 0.286 V at ss and 0 C and 0.264 V at ff (signoff run), against the limit of 0.3 V, so the margin is small.
 
 ## K below the optimum
 
@@ -28,7 +28,7 @@ Benches that solve their operating point from scratch at 10 mA at the slow corne
 
 ## Mismatch runs with no operating point
 
-In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90 runs find no operating point at the first load of their dc sweep (signoff run, schematic), mostly at ss and 0 C and a few at tt. ngspice names the area junction of the kit's well-to-substrate diode (ddnwpsub) in each of these. Without that diode the same runs converge, but the diode stands for the pass device's well capacitance and stays. Gmin stepping from the start (noopiter) and itl2 = 500 brought the count at ss from 13 to 11 of 30, and a series resistance of 1 kOhm or xd = 1 um on the diode fixed only some of them. The four rows stay open.
+In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90 runs find no operating point at the first load of their dc sweep (signoff run, schematic), mostly at ss and 0 C and a few at tt. ngspice names the area junction of the kit's well-to-substrate diode (ddnwpsub) in each of these. Without that diode the same runs converge, but the diode stands for the pass device's well capacitance and stays. Gmin stepping from the start (noopiter) and itl2 = 500 brought the count at ss from 13 to 11 of 30, and a series resistance of 1 kOhm or xd = 1 um on the diode fixed only some of them. The four rows stay open. Over the runs that do converge, well_shift_low is also missed on its own: its 3-sigma low is 0.168 V at ff and 85 C (mean 0.188 V, sigma 6.6 mV, 29 runs) and 0.1795 V at tt, against 0.18 V, because leakage into the servo's integrator pulls the well about 12 mV off VP when hot.
 
 ## Range change
 
