@@ -46,14 +46,73 @@ def read_ac(path, names):
     return data
 
 
+# Operating point
+#
+# Each ac bench writes the operating point of every ac run, from a one-point
+# dc sweep just before it, as dc_<point>.dat with the vectors vout, vin, well
+# and bgood. An ac figure taken at a wrong operating point can look plausible,
+# so the bench fails when VOUT is off its nominal value by more than the
+# specification's 4 % or when bias-good is low.
+
+DC_FILE = re.compile(r"dc_(?P<name>[A-Za-z0-9_]+)\.dat")
+DC_VECTORS = ("vout", "vin", "well", "bgood")
+VOUT_NOMINAL = 0.90
+VOUT_TOLERANCE = 0.04
+
+
+def operating_points(folder):
+    points = {}
+    for path in sorted(folder.glob("dc_*.dat")):
+        match = DC_FILE.fullmatch(path.name)
+        if not match:
+            raise PostError(f"{path.name}: expected dc_<point>.dat")
+        data = read_wrdata(path)
+        for name in DC_VECTORS:
+            if name not in data:
+                raise DataError(f"{path}: no vector '{name}'")
+            if np.iscomplexobj(data[name]):
+                raise DataError(f"{path}: '{name}' is complex, expected a dc value")
+        if data["vout"].size != 1:
+            raise DataError(f"{path}: {data['vout'].size} rows, expected one operating point")
+        points[match["name"]] = {name: float(data[name][0]) for name in DC_VECTORS}
+    if not points:
+        raise PostError("no dc_<point>.dat file, so the operating point is unchecked")
+    return points
+
+
+def operating_point_figures(folder, expected=None):
+    points = operating_points(folder)
+    if expected is not None and set(points) != set(expected):
+        missing = sorted(set(expected) - set(points))
+        extra = sorted(set(points) - set(expected))
+        raise PostError(f"operating points do not match the ac runs (missing {missing}, extra {extra})")
+
+    figures = []
+    for name, point in points.items():
+        error = point["vout"] / VOUT_NOMINAL - 1
+        if abs(error) > VOUT_TOLERANCE:
+            raise MeasureError(
+                f"dc_{name}: VOUT is {point['vout']:.4f} V, {100 * error:+.1f} % off {VOUT_NOMINAL} V, "
+                "so the ac figures are taken at a wrong operating point"
+            )
+        if point["bgood"] < point["vin"] / 2:
+            raise MeasureError(f"dc_{name}: bias-good is low ({point['bgood']:.3f} V with VIN at {point['vin']:.3f} V)")
+        figures += [
+            (f"vout_dc_{name}_v", point["vout"]),
+            (f"well_shift_dc_{name}_v", point["vin"] - point["well"]),
+        ]
+    return figures
+
+
 # PSRR
 
 def psrr_figures(folder, points):
     data = read_ac(folder / "psrr.dat", ("vin", "vout"))
-    return [
+    figures = [
         (f"psrr_{label}_db", psrr_db(data["frequency"], data["vin"], data["vout"], hz))
         for label, hz in points
     ]
+    return operating_point_figures(folder) + figures
 
 
 def psrr(folder, options):
@@ -151,11 +210,12 @@ def loop_gain(folder, options):
         if loop_range not in by_range or "_" not in name:
             raise PostError(f"lg_{name}: expected lg_<active|sleep>_<point>")
         by_range[loop_range].append(name)
-
-    figures = []
     for loop_range, names in by_range.items():
         if not names:
             raise PostError(f"no loop-gain point in the {loop_range} range")
+
+    figures = operating_point_figures(folder, expected=margins)
+    for loop_range, names in by_range.items():
         for name in names:
             figures += margin_figures(name, margins[name])
     for loop_range, names in by_range.items():

@@ -25,6 +25,12 @@ option numdgt=7
 
 foreach load 500u 1m 10m
   alter iload dc=$load
+  dc iload $load $load 1m
+  let vout = v(vout)
+  let vin = v(vin)
+  let well = v(well)
+  let bgood = v(xdut.bgood)
+  wrdata dc_active_{$load}.dat vout vin well bgood
   alter vi acmag=1
   alter ii acmag=0
   ac dec 20 1 1g
@@ -42,6 +48,12 @@ end
 alter vrange dc=0
 foreach load 10u 100u 1m
   alter iload dc=$load
+  dc iload $load $load 1m
+  let vout = v(vout)
+  let vin = v(vin)
+  let well = v(well)
+  let bgood = v(xdut.bgood)
+  wrdata dc_sleep_{$load}.dat vout vin well bgood
   alter vi acmag=1
   alter ii acmag=0
   ac dec 20 1 1g

@@ -18,6 +18,15 @@ iload vout 0 10m
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* operating point of the ac run, checked by the post script
+dc iload 10m 10m 1m
+let vout = v(vout)
+let vin = v(vin)
+let well = v(xdut.well)
+let bgood = v(xdut.xcore.bgood)
+wrdata dc_active_10m.dat vout vin well bgood
+
 ac dec 20 5 20meg
 wrdata psrr.dat vin vout
 .endc

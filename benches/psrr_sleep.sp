@@ -18,6 +18,15 @@ iload vout 0 1m
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* operating point of the ac run, checked by the post script
+dc iload 1m 1m 1m
+let vout = v(vout)
+let vin = v(vin)
+let well = v(xdut.well)
+let bgood = v(xdut.xcore.bgood)
+wrdata dc_sleep_1m.dat vout vin well bgood
+
 ac dec 20 5 20meg
 wrdata psrr.dat vin vout
 .endc

@@ -16,6 +16,11 @@ def ramp_settling(step, tau, band):
     return tau * np.log(error_at_ramp_end / band)
 
 
+def copy_point(simulate, folder, name, **params):
+    folder.mkdir(exist_ok=True)
+    shutil.copy(simulate("dc_point.sp", **params) / "dc_point.dat", folder / f"dc_{name}.dat")
+
+
 def copy_loop(source, folder, name):
     folder.mkdir(exist_ok=True)
     shutil.copy(source / "lg_v.dat", folder / f"lg_{name}_v.dat")
@@ -30,21 +35,77 @@ def assert_failed(result, figures, message):
 
 # PSRR
 
-def test_psrr_figures(simulate, post):
-    folder = simulate("rc_lowpass.sp")
+def psrr_folder(simulate, folder, **params):
+    folder.mkdir(exist_ok=True)
+    shutil.copy(simulate("rc_lowpass.sp", **params) / "psrr.dat", folder / "psrr.dat")
+    copy_point(simulate, folder, "active_10m")
+    return folder
+
+
+def test_psrr_figures(simulate, post, tmp_path):
+    folder = psrr_folder(simulate, tmp_path)
     result, figures = post("psrr", folder)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"psrr_10hz_db", "psrr_100khz_db", "psrr_1mhz_db"}
+    assert set(figures) == {
+        "psrr_10hz_db", "psrr_100khz_db", "psrr_1mhz_db", "vout_dc_active_10m_v", "well_shift_dc_active_10m_v"
+    }
+    assert figures["vout_dc_active_10m_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["well_shift_dc_active_10m_v"] == pytest.approx(0.2, abs=1e-6)
     assert figures["psrr_10hz_db"] == pytest.approx(0.0, abs=1e-4)
     assert figures["psrr_100khz_db"] == pytest.approx(one_pole_psrr_db(1e5, 1e-6), abs=0.02)
     assert figures["psrr_1mhz_db"] == pytest.approx(one_pole_psrr_db(1e6, 1e-6), abs=0.02)
 
 
-def test_psrr_sleep_figure(simulate, post):
-    folder = simulate("rc_lowpass.sp", c="10n")
+def test_psrr_sleep_figure(simulate, post, tmp_path):
+    folder = psrr_folder(simulate, tmp_path, c="10n")
     result, figures = post("psrr_sleep", folder)
     assert result.returncode == 0, result.stderr
-    assert figures == {"psrr_10khz_db": pytest.approx(one_pole_psrr_db(1e4, 1e-5), abs=0.02)}
+    assert figures["psrr_10khz_db"] == pytest.approx(one_pole_psrr_db(1e4, 1e-5), abs=0.02)
+    assert len(figures) == 3
+
+
+# VOUT = 1.2 V - rtop * 3 mA: 90 Ohm is 3.3 % high, 86 Ohm 4.7 % high, 111 Ohm 3.7 % low and 120 Ohm 6.7 % low
+@pytest.mark.parametrize("rtop, passes", [(90, True), (86, False), (111, True), (120, False)])
+@pytest.mark.parametrize("bench", ["psrr", "psrr_sleep"])
+def test_psrr_voided_at_a_wrong_operating_point(simulate, post, tmp_path, rtop, passes, bench):
+    folder = psrr_folder(simulate, tmp_path)
+    copy_point(simulate, folder, "active_10m", rtop=rtop)
+    result, figures = post(bench, folder)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures["vout_dc_active_10m_v"] == pytest.approx(1.2 - rtop * 3e-3, abs=1e-6)
+    else:
+        assert_failed(result, figures, "wrong operating point")
+
+
+def test_psrr_voided_with_bias_good_low(simulate, post, tmp_path):
+    folder = psrr_folder(simulate, tmp_path)
+    copy_point(simulate, folder, "active_10m", bgood_level=0.5)
+    result, figures = post("psrr", folder)
+    assert_failed(result, figures, "bias-good is low")
+
+
+def test_psrr_without_an_operating_point_fails(simulate, post, tmp_path):
+    folder = psrr_folder(simulate, tmp_path)
+    (folder / "dc_active_10m.dat").unlink()
+    result, figures = post("psrr", folder)
+    assert_failed(result, figures, "operating point is unchecked")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "empty"),
+        (" i-sweep vout vin well\n 3e-3 0.9 1.2 1.0\n", "no vector 'bgood'"),
+        (" i-sweep vout vin well bgood\n 3e-3 0.9 1.2 1.O 1.2\n", "not a number"),
+        (" i-sweep vout vin well bgood\n 3e-3 0.9 1.2 1.0 1.2\n 4e-3 0.9 1.2 1.0 1.2\n", "one operating point"),
+    ],
+)
+def test_psrr_bad_operating_point_file_fails(simulate, post, tmp_path, text, message):
+    folder = psrr_folder(simulate, tmp_path)
+    (folder / "dc_active_10m.dat").write_text(text)
+    result, figures = post("psrr", folder)
+    assert_failed(result, figures, message)
 
 
 ROW = " 1.0000000e+03  9.9900000e-01 -6.2800000e-03  1.0000000e+00  0.0000000e+00\n"
@@ -113,17 +174,20 @@ def loops(simulate, two_pole_margin):
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_loop_gain_reports_lowest_margin_in_each_range(loops, post, tmp_path, swap):
+def test_loop_gain_reports_lowest_margin_in_each_range(loops, simulate, post, tmp_path, swap):
     active = ("1meg", "3meg")[::-1] if swap else ("1meg", "3meg")
     sleep = ("2meg", "0.5meg")[::-1] if swap else ("2meg", "0.5meg")
     for point, key in zip(("10ua", "10ma"), active):
         copy_loop(loops[key][0], tmp_path, f"active_{point}")
     for point, key in zip(("10ua", "1ma"), sleep):
         copy_loop(loops[key][0], tmp_path, f"sleep_{point}")
+    for name in ("active_10ua", "active_10ma", "sleep_10ua", "sleep_1ma"):
+        copy_point(simulate, tmp_path, name)
 
     result, figures = post("loop_gain", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert len(figures) == 10
+    assert len(figures) == 18
+    assert figures["vout_dc_sleep_1ma_v"] == pytest.approx(0.9, abs=1e-6)
     for point, key in [*zip(("active_10ua", "active_10ma"), active), *zip(("sleep_10ua", "sleep_1ma"), sleep)]:
         phase, crossover = loops[key][1]
         assert figures[f"pm_{point}_deg"] == pytest.approx(phase, abs=0.2)
@@ -147,6 +211,23 @@ def test_loop_gain_fails_without_a_partner_or_a_range(loops, post, tmp_path):
     copy_loop(loops["1meg"][0], tmp_path, "idle_1ma")
     result, figures = post("loop_gain", tmp_path)
     assert_failed(result, figures, "lg_idle_1ma")
+
+
+def test_loop_gain_checks_the_operating_point_of_every_point(loops, simulate, post, tmp_path):
+    copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
+    copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
+    copy_point(simulate, tmp_path, "active_10ma")
+    result, figures = post("loop_gain", tmp_path)
+    assert_failed(result, figures, "missing ['sleep_1ma']")
+
+    copy_point(simulate, tmp_path, "sleep_1ma", rtop=120)
+    result, figures = post("loop_gain", tmp_path)
+    assert_failed(result, figures, "dc_sleep_1ma: VOUT is 0.8400 V")
+
+    copy_point(simulate, tmp_path, "sleep_1ma")
+    copy_point(simulate, tmp_path, "sleep_10ua")
+    result, figures = post("loop_gain", tmp_path)
+    assert_failed(result, figures, "extra ['sleep_10ua']")
 
 
 def test_loop_gain_fails_on_a_positive_feedback_point(loops, simulate, post, tmp_path):
