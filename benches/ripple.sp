@@ -1,7 +1,8 @@
 * ripple: 10 mV peak at 100 kHz on VIN, active range, 10 mA
 .include spice/abidingrail.spice
 
-vsup vs 0 dc {vdd} sin({vdd} 10m 100k 10u)
+vsup vs0 0 dc {vdd} sin({vdd} 10m 100k 10u)
+vextra vs vs0 dc 0 sin(0 0 100k 10u)
 rsup vs vin 0.5
 vref vr 0 0.4
 rref vr vref 10k
@@ -25,5 +26,14 @@ meas tran well_below_source_max_v max drop from=30u to=60u
 meas tran ff_headroom_min_v min drop from=30u to=60u
 meas tran vout_ripple_pp_v pp v(vout) from=30u to=60u
 meas tran vin_ripple_pp_v pp v(vin) from=30u to=60u
+
+* 30 mV peak (20 mV more in phase), recorded beside the rows, shows how far the clamps hold the well
+alter @vextra[sin] = [ 0 20m 100k 10u ]
+tran 20n 60u
+let drop = v(vin) - v(xdut.well)
+meas tran well_below_source_30mv_max_v max drop from=30u to=60u
+meas tran ff_headroom_30mv_min_v min drop from=30u to=60u
+meas tran vout_ripple_30mv_pp_v pp v(vout) from=30u to=60u
+meas tran vin_ripple_30mv_pp_v pp v(vin) from=30u to=60u
 .endc
 .end
