@@ -18,8 +18,8 @@ xbias VIN VSS IBIAS RANGE VBN VBNA ACT BGOOD BGOODB bias
 xdiv  VOUT FBD VSS divider
 xea   VIN VSS VREF FB EAOUT VOUT VBN VBNA error_amp
 xbuf  VIN VSS EAOUT GATE VBN VBNA ACT gate_buffer
-xpass VIN GATE VOUT WELL SENSE pass_device
-xbleed VIN VSS VOUT WELL bleeder
+xpass VIN GATE VOUT WELL SENSE LEAK pass_device
+xbleed VSS VOUT LEAK bleeder
 
 * feed-forward path
 xlev  VIN VSS VREF VBN VBNA BGOOD BGOODB WELLD VP VQD VPT VG VGI VXQ VXQI VXT VXTI
