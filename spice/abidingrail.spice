@@ -27,12 +27,17 @@ xlev  VIN VSS VREF VBN VBNA BGOOD BGOODB WELLD VP VQD VPT VG VGI VXQ VXQI VXT VX
 xff   VIN VSS VP VQ VTRK WELLD VBN VBNA VM VMI ff_amp
 xtrk  VIN VSS VOUT VPT SENSE VTRK VBN VBNA load_tracker
 
-* well to substrate junction of the pass device's own n-well (planned 130 um x 110 um for 2.9 mm)
-xwell WELL VSS ddnwpsub l=130u w=110u
+* well to substrate junction of the pass device's n-well, as drawn (37.15 um x 86.27 um)
+* Extraction gives no well diode: the extracted WELL net carries only its wiring, 131 fF, of which
+* 7 fF goes to the substrate. So this diode (225 fF at 1.0 V reverse, tt) stays in both runs.
+xwell WELL VSS ddnwpsub w=37.15u l=86.27u
 
 * estimated wire loads, ideal because they stand for wiring, not for devices
-cw_gate  GATE  VSS 150f
-cw_well  WELL  VSS 100f
+* The pass device's own wiring is extracted from its layout. GATE, WELL, SENSE and LEAK keep
+* 20 fF each for a 200 um Metal2 run to the next block (about 0.1 fF/um with its edges).
+cw_gate  GATE  VSS 20f
+cw_well  WELL  VSS 20f
+cw_leak  LEAK  VSS 20f
 cw_eaout EAOUT VSS 30f
 cw_fb    FBD   VSS 20f
 cw_vp    VP    VSS 30f

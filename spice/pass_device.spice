@@ -1,4 +1,5 @@
 * pass device with its load-current replica and the bleeder's dummy, in one n-well
+.include sizes.spice
 .subckt pass_device VIN GATE VOUT WELL SENSE LEAK
 
 * pass PMOS, 10 um fingers at minimum length
@@ -14,7 +15,7 @@ xleak LEAK VIN VIN WELL sg13_lv_pmos w={floor(pass_ng/20)*10u} l=0.13u ng={floor
 * Dummy fingers of the layout, at the ends of every row and on each side of the replica.
 * Their gate, source and drain share a net, but the well is a fourth net, so the kit's LVS
 * keeps them as devices. They add only junction and overlap capacitance to VIN, SENSE and WELL.
-xdvin VIN VIN VIN WELL sg13_lv_pmos w=160u l=0.13u ng=16 ; two on each of the seven rows and the replica's two neighbours
+xdvin VIN VIN VIN WELL sg13_lv_pmos w=160u l=0.13u ng=16 ; two a row, seven rows, two more where the replica splits its row
 xdvins VIN VIN VIN WELL sg13_lv_pmos w={sense_w} l=0.13u ng=1 ; replica, source side
 xdsense SENSE SENSE SENSE WELL sg13_lv_pmos w={sense_w} l=0.13u ng=1 ; replica, drain side
 
