@@ -17,7 +17,18 @@ else
 $(error RANGE must be active or sleep)
 endif
 
-.PHONY: all setup tables sizes sim corners test signoff runs layout model datasheet clean
+# drawn blocks, and the bench that simulates each one's extracted netlist in the whole regulator
+LAYOUT_BLOCKS := pass_device
+LAYOUT_BENCH_pass_device := psrr
+
+# The kit's PCells, DRC and LVS run in the Python that has the klayout module.
+PYTHON_EXE ?= /opt/eda/bin/python
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+LAYOUT_DIR := $(BUILD)/layout
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png model datasheet clean
 
 all: sizes test
 
@@ -58,7 +69,51 @@ runs:
 	signoff sim $(CONFIG) divider_ac --corner tt --samples 0
 	signoff sim $(CONFIG) psrr_no_ff --corner tt --samples 0
 
-layout model datasheet:
+# GDS, the kit's DRC and LVS, and the extracted netlist simulated at tt, for each drawn block
+layout: setup $(foreach block,$(LAYOUT_BLOCKS),layout-$(block))
+
+# Each klayout process gets its own TMPDIR, where the kit's PCell library writes a module.
+layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl
+	rm -rf $(LAYOUT_DIR)/$*/drc $(LAYOUT_DIR)/$*/lvs
+	mkdir -p $(LAYOUT_DIR)/$*/drc $(LAYOUT_DIR)/$*/lvs $(LAYOUT_DIR)/$*/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py \
+	  --path=$(LAYOUT_DIR)/$*.gds --topcell=$* --run_dir=$(LAYOUT_DIR)/$*/drc \
+	  --mp=1 --density_thr=1 --no_density > $(LAYOUT_DIR)/$*/drc.log 2>&1 \
+	  || { grep -E "Violated|ERROR" $(LAYOUT_DIR)/$*/drc.log >&2; echo "$*: DRC failed" >&2; exit 1; }
+	grep -q "Number of DRC errors for maximum rule set: 0" $(LAYOUT_DIR)/$*/drc.log \
+	  || { echo "$*: DRC gave no count of errors" >&2; exit 1; }
+	@echo "$*: DRC clean"
+# run_lvs.py exits 0 on a mismatch too, so its log is judged
+	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) $(KLAYOUT_TECH)/lvs/run_lvs.py \
+	  --layout=$(LAYOUT_DIR)/$*.gds --netlist=$(LAYOUT_DIR)/$*.cdl --topcell=$* \
+	  --run_dir=$(LAYOUT_DIR)/$*/lvs > $(LAYOUT_DIR)/$*/lvs.log 2>&1 \
+	  || { tail -20 $(LAYOUT_DIR)/$*/lvs.log >&2; echo "$*: LVS failed to run" >&2; exit 1; }
+	grep -q "Netlists match" $(LAYOUT_DIR)/$*/lvs.log && ! grep -q "don't match" $(LAYOUT_DIR)/$*/lvs.log \
+	  || { grep -E "ERROR|match" $(LAYOUT_DIR)/$*/lvs.log >&2; echo "$*: LVS mismatch" >&2; exit 1; }
+	@echo "$*: LVS matched"
+	signoff sim signoff/$*.toml $(LAYOUT_BENCH_$*) --corner tt --samples 0 -j 1 > $(LAYOUT_DIR)/$*/sim.log 2>&1; \
+	  status=$$?; cat $(LAYOUT_DIR)/$*/sim.log; \
+	  if [ $$status -ne 0 ] || grep -q "not measured" $(LAYOUT_DIR)/$*/sim.log; then \
+	    echo "$*: the extracted netlist did not simulate" >&2; exit 1; fi
+
+# signoff reads the GDS, so make must not remove it as an intermediate
+.SECONDARY: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).cdl)
+
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/sizes.spice
+	mkdir -p $(LAYOUT_DIR)/$*/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) layout/$*.py --out $@
+
+$(LAYOUT_DIR)/%.cdl: spice/%.spice spice/sizes.spice layout/cdl.py
+	$(PYTHON) layout/cdl.py spice/$*.spice --out $@
+
+# small pictures of the drawn blocks for the documents
+layout-png: $(foreach block,$(LAYOUT_BLOCKS),doc/$(block).png)
+
+doc/%.png: $(LAYOUT_DIR)/%.gds layout/render.py
+	mkdir -p $(LAYOUT_DIR)/$*/render
+	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/render) $(PYTHON_EXE) layout/render.py $< --out $@ --width 300
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
