@@ -1,5 +1,13 @@
 * psrr: supply rejection, active range, 10 mA, 10 Hz to 10 MHz
 .include spice/abidingrail.spice
+.include spice/bias.spice
+.include spice/error_amp.spice
+.include spice/gate_buffer.spice
+.include spice/divider.spice
+.include spice/bleeder.spice
+.include spice/level_shift.spice
+.include spice/ff_amp.spice
+.include spice/load_tracker.spice
 
 vsup vs 0 dc {vdd} ac 1
 rsup vs vin 0.5
