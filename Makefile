@@ -18,8 +18,9 @@ $(error RANGE must be active or sleep)
 endif
 
 # drawn blocks, and the bench that simulates each one's extracted netlist in the whole regulator
-LAYOUT_BLOCKS := pass_device
+LAYOUT_BLOCKS := pass_device ff_amp
 LAYOUT_BENCH_pass_device := psrr
+LAYOUT_BENCH_ff_amp := ff_loop
 
 # The kit's PCells, DRC and LVS run in the Python that has the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -99,7 +100,7 @@ layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl
 # signoff reads the GDS, so make must not remove it as an intermediate
 .SECONDARY: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).cdl)
 
-$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/sizes.spice
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/%.spice spice/sizes.spice
 	mkdir -p $(LAYOUT_DIR)/$*/tmp
 	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) layout/$*.py --out $@
 

@@ -77,7 +77,8 @@ CAP_GAP = 1.0
 TAP_W, TAP_L = 1.0, 2.0  # 1 um wide for NBL.a
 
 # Metal2 stubs, Metal3 tracks and Metal4 spines are 0.3 um wide, so a 0.19 um via at a crossing
-# is enclosed by 0.055 um on every side.
+# is enclosed by 0.055 um on every side. WELL keeps that width: xout's bias and the ripple current
+# into the well are microamperes, and a 0.3 um wire carries a few hundred.
 WIRE = 0.3
 PITCH = 0.6
 MARGIN = 0.6
