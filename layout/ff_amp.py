@@ -38,13 +38,19 @@ ROWS = [
     [res("xr2d"), res("xr2e"), res("xr2f"),
      res("xr1a", part=0, parts=2), res("xrpar"), res("xr1a", "bottom", part=1, parts=2),
      res("xr2c", reverse=True), res("xr2b", reverse=True), res("xr2a", reverse=True),
-     mos("xrff", "d"), tap("VQ"), cap("xceu", "up")],
+     mos("xrff", "d"), tap("VQ"), res("xrz", count=2), cap("xcc", "up")],
 
     # output sink, tail and input pair (ABBA)
     [tap("VSS"), mos("xosa", "s", 0, 2), tap("VSS"), mos("xosa", "s", 1, 2), mos("xos2", "s"), mos("xos1", "s"),
      tap("VSS"), mos("xit2", "s"), mos("xit1", "s"),
      mos("xinp", "d", 0, 2), mos("xinm", "s", 0, 2), mos("xinm", "d", 1, 2), mos("xinp", "s", 1, 2),
      mos("xita", "s"), tap("VSS")],
+
+    # load pair (ABBA), output device and the clamps' PMOS, in one VIN well
+    [tap("VIN"), mos("xld", "d", 0, 2), mos("xlo", "s", 0, 2), mos("xlo", "d", 1, 2), mos("xld", "s", 1, 2),
+     tap("VIN"), mos("xout", "s"), tap("VIN"),
+     mos("xcud", "d"), mos("xcum", "s"), mos("xpud", "d"), mos("xpum", "s"), tap("VIN"),
+     mos("xcld", "d"), mos("xclm", "s"), tap("VIN")],
 
     # upper clamp
     [tap("VSS"), mos("xcub", "d", 0, 2), mos("xcua", "d"), mos("xcub", "s", 1, 2), tap("VSS"),
@@ -56,14 +62,8 @@ ROWS = [
      *(mos(f"xcl{index}", "d") for index in range(1, 9)), tap("VSS"),
      *(mos(f"xel{index}", "d") for index in range(1, 9)), mos("xeld", "s"), mos("xelm", "s"), tap("VSS")],
 
-    # load pair (ABBA), output device and the clamps' PMOS, in one VIN well
-    [tap("VIN"), mos("xld", "d", 0, 2), mos("xlo", "s", 0, 2), mos("xlo", "d", 1, 2), mos("xld", "s", 1, 2),
-     tap("VIN"), mos("xout", "s"), tap("VIN"),
-     mos("xcud", "d"), mos("xcum", "s"), mos("xpud", "d"), mos("xpum", "s"), tap("VIN"),
-     mos("xcld", "d"), mos("xclm", "s"), tap("VIN")],
-
-    # Miller network and the clamps' second capacitor
-    [cap("xcel", "down"), cap("xcc", "down"), res("xrz", "bottom", count=2)],
+    # the clamps' capacitors
+    [cap("xceu", "down"), cap("xcel", "down")],
 ]
 
 # rppd segments near 40 um long, so a 393.5 um unit is ten
