@@ -83,6 +83,11 @@ WIRE = 0.3
 PITCH = 0.6
 MARGIN = 0.6
 
+# The gain network's tap sees about 200 kOhm, where 10 fF costs about a degree of phase margin.
+# Its tracks take a line of their own with a free line on either side, and its spine keeps two
+# pitches from the others.
+QUIET = {"VM", "VMI"}
+
 # gate bar under the active, contact pad above a source or drain column (from the active's edges)
 BAR = (-0.72, -0.42)
 BAR_METAL = (-0.70, -0.44)
@@ -401,7 +406,7 @@ class FeedForwardAmplifier(Block):
                 if low <= 2 * index and high >= 2 * index + 1 and any(item.kind == "cap" for item in row):
                     raise ValueError(f"the spine of {net} would cross the capacitors of row {index}")
             preferred = statistics.median(t.x for _, _, t in self.stubs if t.net == net)
-            self.spines[net] = (self.free_slot(preferred, low, high), low, high)
+            self.spines[net] = (self.free_slot(net, preferred, low, high), low, high)
 
         # tracks, packed into lines level by level
         self.lines = {}
@@ -411,7 +416,7 @@ class FeedForwardAmplifier(Block):
             for _, stub_level, terminal in self.stubs:
                 if stub_level == level:
                     spans.setdefault(terminal.net, []).append(terminal.x)
-            lines = []
+            lines, quiet = [], []
             for net, xs in sorted(spans.items(), key=lambda pair: min(pair[1])):
                 if net in self.spines:
                     xs.append(self.spines[net][0])
@@ -419,14 +424,15 @@ class FeedForwardAmplifier(Block):
                 if right - left < 2 * WIRE:
                     right = left + 2 * WIRE
                 for number, end in enumerate(lines):
-                    if end + WIRE <= left:
+                    if net not in QUIET and not quiet[number] and end + WIRE <= left:
                         lines[number] = right
                         break
                 else:
                     number = len(lines)
                     lines.append(right)
+                    quiet.append(net in QUIET)
                 self.tracks.append((level, number, net, left, right))
-            self.lines[level] = len(lines)
+            self.lines[level] = quiet
 
         self.place_rows()
         self.draw_items()
@@ -434,14 +440,15 @@ class FeedForwardAmplifier(Block):
         self.draw_wires()
         self.draw_wells()
 
-    def free_slot(self, preferred, low, high):
-        taken = [x for x, other_low, other_high in self.spines.values() if other_low <= high and low <= other_high]
+    def free_slot(self, net, preferred, low, high):
+        taken = [(x, PITCH * (2 if net in QUIET or other in QUIET else 1))
+                 for other, (x, other_low, other_high) in self.spines.items() if other_low <= high and low <= other_high]
         left = min(item.x + item.left for row in self.rows for item in row)
         right = max(item.x + item.right for row in self.rows for item in row)
         for step in range(2000):
             for x in (preferred + step * PITCH / 2, preferred - step * PITCH / 2):
                 x = round(x / GRID) * GRID
-                if left + WIRE <= x <= right - WIRE and all(abs(x - other) >= PITCH for other in taken):
+                if left + WIRE <= x <= right - WIRE and all(abs(x - other) >= space for other, space in taken):
                     return x
         raise ValueError("no room for a spine")
 
@@ -452,20 +459,25 @@ class FeedForwardAmplifier(Block):
         for index, row in enumerate(self.rows):
             bottom = min(item.bottom for item in row)
             top = max(item.top for item in row)
-            below = self.lines.get(2 * index, 0)
-            if below:
-                for number in range(below):
-                    self.track_y[(2 * index, number)] = y + MARGIN + number * PITCH + WIRE / 2
-                y += MARGIN + below * PITCH
+            below = self.lines.get(2 * index, [])
+            y = self.place_lines(2 * index, below, y)
             base = y + MARGIN - bottom if (below or index) else -bottom
             self.base.append(base)
             y = base + top
-            above = self.lines.get(2 * index + 1, 0)
+            above = self.lines.get(2 * index + 1, [])
             if above and index == len(self.rows) - 1:
                 raise ValueError("the top row cannot have terminals facing up")
-            for number in range(above):
-                self.track_y[(2 * index + 1, number)] = y + MARGIN + number * PITCH + WIRE / 2
-            y += MARGIN + above * PITCH if above else 0.0
+            y = self.place_lines(2 * index + 1, above, y)
+
+    def place_lines(self, level, quiet, y):
+        """Lines of one level above y, a free line beside each quiet one; returns the level's top."""
+        if not quiet:
+            return y
+        y += MARGIN - PITCH
+        for number, alone in enumerate(quiet):
+            y += PITCH * (2 if alone or (number and quiet[number - 1]) else 1)
+            self.track_y[(level, number)] = y + WIRE / 2
+        return y + PITCH * (2 if quiet[-1] else 1)
 
     def draw_items(self):
         for base, row in zip(self.base, self.rows):
