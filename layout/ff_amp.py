@@ -184,9 +184,9 @@ class FeedForwardAmplifier(Block):
         missing = sorted(set(devices) - set(self.placed))
         if missing:
             raise ValueError(f"devices of the schematic not in the floorplan: {', '.join(missing)}")
-        for name, parts in self.placed.items():
-            if sorted(parts) != list(range(len(parts))) or len(set(parts)) != len(parts):
-                raise ValueError(f"{name} is placed as parts {sorted(parts)}")
+        for name, (count, parts) in self.placed.items():
+            if sorted(parts) != list(range(count)):
+                raise ValueError(f"{name} is placed as parts {sorted(parts)} of {count}")
 
     def device(self, name, model_prefix):
         if name not in self.devices:
@@ -196,8 +196,8 @@ class FeedForwardAmplifier(Block):
             raise ValueError(f"{name} is a {device.model}, not a {model_prefix}")
         return device
 
-    def mark(self, name, parts):
-        self.placed.setdefault(name, []).extend(parts)
+    def mark(self, name, count, parts):
+        self.placed.setdefault(name, (count, []))[1].extend(parts)
 
     # items
 
@@ -222,7 +222,7 @@ class FeedForwardAmplifier(Block):
         elif fingers != 1:
             raise ValueError(f"{name} has {fingers} fingers, which do not split into {parts} parts")
         width /= parts
-        self.mark(name, [part])
+        self.mark(name, parts, [part])
 
         pmos = device.model.endswith("pmos")
         if not pmos and body != "VSS":
@@ -269,7 +269,7 @@ class FeedForwardAmplifier(Block):
             raise ValueError(f"{name}: {length} um does not split into {count} equal segments on the grid")
         segment_l = round(length / GRID) // count * GRID
         nodes = [first_node] + [f"{name}_{index}" for index in range(1, count)] + [last_node]
-        self.mark(name, list(chosen))
+        self.mark(name, count, list(chosen))
 
         items = []
         side = enter
@@ -296,7 +296,7 @@ class FeedForwardAmplifier(Block):
         device = self.device(name, "cap_cmim")
         top_net, bottom_net = device.nodes[:2]
         width, length = device.values["w"] * 1e6, device.values["l"] * 1e6
-        self.mark(name, [0])
+        self.mark(name, 1, [0])
         cell = self.pcell("cmim", w=f"{width:.4f}u", l=f"{length:.4f}u")
         plate = self.pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
         upper = self.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
