@@ -229,9 +229,12 @@ class FeedForwardAmplifier(Block):
             raise ValueError(f"{name}: an NMOS body must be VSS, the substrate")
         cell = self.pcell("pmos" if pmos else "nmos", model=device.model, w=f"{width:.4f}u", l=f"{length:.4f}u",
                           ng=str(fingers))
-        top = width / fingers
-        columns = sorted({(box[0] + box[2]) / 2 for box in self.shapes(cell, "Metal1") if box[1] <= 0 and box[3] >= top})
+        # A finger under 0.3 um gets wider contact regions, so the active's top is taken from the cell.
+        top = max(box[3] for box in self.shapes(cell, "Activ"))
+        columns = sorted({(box[0] + box[2]) / 2 for box in self.shapes(cell, "Metal1")
+                          if box[1] <= 0.05 and box[3] >= top - 0.05})
         gates = sorted({(box[0], box[2]) for box in self.shapes(cell, "GatPoly")})
+        poly_bottom = min(box[1] for box in self.shapes(cell, "GatPoly"))
         if len(columns) != fingers + 1 or len(gates) != fingers:
             raise RuntimeError(f"{name}: the PCell gave {len(columns)} columns and {len(gates)} gates")
 
@@ -248,7 +251,7 @@ class FeedForwardAmplifier(Block):
         # gate bar, contacted under every finger
         for left, right in gates:
             centre = (left + right) / 2
-            item.shapes.append(("GatPoly", left, BAR[1], right, -0.18))
+            item.shapes.append(("GatPoly", left, BAR[1], right, poly_bottom))
             item.shapes.append(("Cont", centre - 0.08, BAR[0] + 0.07, centre + 0.08, BAR[0] + 0.23))
         bar_left, bar_right = gates[0][0], gates[-1][1]
         item.shapes.append(("GatPoly", bar_left, BAR[0], bar_right, BAR[1]))
@@ -301,19 +304,20 @@ class FeedForwardAmplifier(Block):
         plate = self.pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
         upper = self.pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                            vt1_columns=1, vt1_rows=1)
-        if width < 6 or length < 6:
+        # The bottom plate's stack sits near one corner, the top plate's 1.3 um along or further.
+        bottom_x, top_x = 1.0, max(width - 2.0, 2.3)
+        if width < top_x + 0.22 or length < 2.5:
             raise ValueError(f"{name} is too small for its two via stacks")
 
         down = side == "down"
         stack_y = -CAP_STACK if down else length + CAP_STACK
-        bottom_x, top_x = 1.5, width - 2.0
         item = Item("cap", -0.6, width + 0.6, stack_y - 0.82 if down else -0.6, length + 0.6 if down else stack_y + 0.82)
         item.cells += [(cell, 0.0, 0.0), (plate, bottom_x, stack_y), (upper, top_x, stack_y)]
 
         # Metal5 tab from the bottom plate, TopMetal1 tab from the top plate
         edge = -0.6 if down else length + 0.6
         item.shapes.append(("Metal5", bottom_x - 0.35, stack_y, bottom_x + 0.35, edge + (0.1 if down else -0.1)))
-        inner = 1.6 if down else length - 1.6
+        inner = min(1.6, length / 2) if down else length - min(1.6, length / 2)
         item.shapes.append(("TopMetal1", top_x - 0.82, stack_y, top_x + 0.82, inner))
         way = "down" if down else "up"
         item.terminals.append(Terminal(bottom_net, bottom_x, way, "plate", stack_y, (stack_y, stack_y)))
@@ -402,9 +406,6 @@ class FeedForwardAmplifier(Block):
                        key=lambda net: (min(levels[net]) - max(levels[net]), net))
         for net in order:
             low, high = min(levels[net]), max(levels[net])
-            for index, row in enumerate(self.rows):
-                if low <= 2 * index and high >= 2 * index + 1 and any(item.kind == "cap" for item in row):
-                    raise ValueError(f"the spine of {net} would cross the capacitors of row {index}")
             preferred = statistics.median(t.x for _, _, t in self.stubs if t.net == net)
             self.spines[net] = (self.free_slot(net, preferred, low, high), low, high)
 
@@ -445,12 +446,18 @@ class FeedForwardAmplifier(Block):
                  for other, (x, other_low, other_high) in self.spines.items() if other_low <= high and low <= other_high]
         left = min(item.x + item.left for row in self.rows for item in row)
         right = max(item.x + item.right for row in self.rows for item in row)
+
+        # A spine that crosses a row keeps clear of its capacitors, whose via stacks use Metal4.
+        blocked = [(item.x + item.left - PITCH, item.x + item.right + PITCH)
+                   for index, row in enumerate(self.rows) if low <= 2 * index and high >= 2 * index + 1
+                   for item in row if item.kind == "cap"]
         for step in range(2000):
             for x in (preferred + step * PITCH / 2, preferred - step * PITCH / 2):
                 x = round(x / GRID) * GRID
-                if left + WIRE <= x <= right - WIRE and all(abs(x - other) >= space for other, space in taken):
+                if (left + WIRE <= x <= right - WIRE and all(abs(x - other) >= space for other, space in taken)
+                        and not any(start <= x <= end for start, end in blocked)):
                     return x
-        raise ValueError("no room for a spine")
+        raise ValueError(f"no room for the spine of {net}")
 
     def place_rows(self):
         """Rows and the track lines between them, from the bottom up."""

@@ -108,7 +108,7 @@ def test_ff_amp_follows_the_schematic_sizes(klayout_python, tmp_path):
     ("xr1a", lambda line: re.sub(r"l=[\d.]+u", "l=393.505u", line), "7 segments do not split into 2 parts"),
     ("xosa", lambda line: re.sub(r"ng=\d+", "ng=15", line), "15 fingers, which do not split into 2 parts"),
     ("xita", lambda line: line.replace(" VSS VSS ", " VSS VIN "), "an NMOS body must be VSS"),
-    ("xcc", lambda line: re.sub(r"w=[\d.]+u l=[\d.]+u", "w=4u l=4u", line), "too small for its two via stacks"),
+    ("xcc", lambda line: re.sub(r"w=[\d.]+u l=[\d.]+u", "w=2u l=2u", line), "too small for its two via stacks"),
 ])
 def test_ff_amp_refuses_a_schematic_it_cannot_draw(klayout_python, tmp_path, device, change, message):
     schematic = edited(tmp_path, "changed", {device: change})
