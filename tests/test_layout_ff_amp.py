@@ -105,7 +105,7 @@ def test_ff_amp_follows_the_schematic_sizes(klayout_python, tmp_path):
 @pytest.mark.parametrize("device, change, message", [
     ("xrz", lambda line: None, "names xrz, which the schematic does not have"),
     ("xinp", lambda line: line + "\nxextra VN1 VP VTL VSS sg13_lv_nmos w=1u l=2u", "not in the floorplan: xextra"),
-    ("xr1a", lambda line: re.sub(r"l=[\d.]+u", "l=393.505u", line), "7 segments do not split into 2 parts"),
+    ("xrz", lambda line: re.sub(r"l=[\d.]+u", "l=236.105u", line), "does not split into"),
     ("xosa", lambda line: re.sub(r"ng=\d+", "ng=15", line), "15 fingers, which do not split into 2 parts"),
     ("xita", lambda line: line.replace(" VSS VSS ", " VSS VIN "), "an NMOS body must be VSS"),
     ("xcc", lambda line: re.sub(r"w=[\d.]+u l=[\d.]+u", "w=2u l=2u", line), "too small for its two via stacks"),
