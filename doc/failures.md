@@ -34,6 +34,15 @@ In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90
 
 A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open.
 
+## Pass device layout
+
+Four faults came up while the pass device was drawn, each found by the kit's KLayout DRC or LVS on build/layout/pass_device.gds.
+
+- Abutting ntap1 strips at the ring's corners put contacts 0.155 um apart (Cnt.b). The side strips now stop 0.3 um short, and a drawn Metal1 ring closes the loop.
+- The dummy fingers have gate, source and drain on one net, but their well is a fourth net, so the kit's LVS keeps them as devices and the first run did not match. They are now in the schematic, where they add only junction and overlap capacitance (regulation at tt gives the same output to 0.01 mV, ripple the same well drop to 0.01 mV).
+- signoff could not evaluate {pass_ng*10u} when sizes.spice came only from the configuration's include, so spice/pass_device.spice includes it itself.
+- A test array of 48 fingers shorted VIN, VOUT and SENSE through the buses, because the buses did not fit its width. The script now refuses an array too narrow for its buses.
+
 # Attempts on rows still missed
 
 Each figure names its bench and corner; all are from the schematic.
