@@ -4,14 +4,14 @@
 * (VG and VGI, VXQ and VXQI, VXT and VXTI); the top level joins each pair.
 
 * VREF across R_a, same current through R_b
-xra1 VX VRA VSS rppd w=0.5u l=393.5u ; R_a, two 200 kOhm units
-xra2 VRA VSS VSS rppd w=0.5u l=393.5u
-xrb VIN VP VSS rppd w=0.5u l=393.5u ; R_b, one unit
+xra1 VX VRA VSS rppd w=1u l=787u ; R_a, two 200 kOhm units, 1 um wide for matching
+xra2 VRA VSS VSS rppd w=1u l=787u
+xrb VIN VP VSS rppd w=1u l=787u ; R_b, one unit
 xsink VP VGI VX VSS sg13_lv_nmos w=1u l=4u ; VG near the load diode, so the pair drains match
 
 * VP error amplifier
-xera VRD VREF VRT VSS sg13_lv_nmos w=4u l=4u ; low VGS leaves the tail 0.2 V
-xerb VG VX VRT VSS sg13_lv_nmos w=4u l=4u
+xera VRD VREF VRT VSS sg13_lv_nmos w=4u l=8u ; low VGS leaves the tail 0.2 V, long against the drains' mismatch
+xerb VG VX VRT VSS sg13_lv_nmos w=4u l=8u
 xerla VRD VRD VIN VIN sg13_lv_pmos w=2u l=4u ; long for gain
 xerlb VG VRD VIN VIN sg13_lv_pmos w=2u l=4u
 xer1 VRT VBN ERS1 VSS sg13_lv_nmos w=1u l=4u ; about 1/13 uA tail
@@ -24,11 +24,9 @@ xer7 ERS6 VBN ERS7 VSS sg13_lv_nmos w=1u l=4u
 xer8 ERS7 VBN VSS VSS sg13_lv_nmos w=1u l=4u
 xcvg VG VSS cap_cmim w=26u l=26u ; 1 pF dominant pole
 
-* servo transconductor, one finger in five to the output
-xsa SDA WELL STL VSS sg13_lv_nmos w=0.5u l=4u ; VGS near 0.2 V leaves the drains room
-xsad VIN WELL STL VSS sg13_lv_nmos w=2u l=4u ng=4 ; dumped fingers
-xsb SDB VP STL VSS sg13_lv_nmos w=0.5u l=4u
-xsbd VIN VP STL VSS sg13_lv_nmos w=2u l=4u ng=4
+* servo transconductor
+xsa SDA WELL STL VSS sg13_lv_nmos w=16u l=4u ng=4 ; 64 um2 a side, 1 mV offset
+xsb SDB VP STL VSS sg13_lv_nmos w=16u l=4u ng=4
 xsv1 STL VBN SVS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA tail
 xsv2 SVS1 VBN SVS2 VSS sg13_lv_nmos w=1u l=2u
 xsv3 SVS2 VBN SVS3 VSS sg13_lv_nmos w=1u l=2u
@@ -38,21 +36,23 @@ xsv6 SVS5 VBN SVS6 VSS sg13_lv_nmos w=1u l=2u
 xsv7 SVS6 VBN SVS7 VSS sg13_lv_nmos w=1u l=2u
 xsv8 SVS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 
-* servo output, PMOS only below 1 nA
-* lv NMOS leak about 1 nA per square at VGS = 0 (ff, 85 C), so every device that
-* carries tens of pA is a PMOS, and the sink side works from VIC, a copy of VINT.
-xspa SDA SDA VIN VIN sg13_lv_pmos w=4u l=0.5u ng=4 ; four units
-xspo VINT SDA VIN VIN sg13_lv_pmos w=0.15u l=9u ; 1/480 of the diode, 33 pA
-xspb SDB SDB VIN VIN sg13_lv_pmos w=4u l=0.5u ng=4 ; as xspa
-xspc SNB SDB VIN VIN sg13_lv_pmos w=4u l=0.5u ng=4 ; 1:1 into the NMOS mirror
-xsnb SNB SNB VSS VSS sg13_lv_nmos w=0.5u l=10u ; dense enough to stay above leakage
-xsnc SGD SNB VSS VSS sg13_lv_nmos w=0.5u l=10u
-xsdr SGD SGD VIC VIC sg13_lv_pmos w=4u l=0.5u ng=4 ; well on source as xspa
-xsdo VSS SGD VINT VINT sg13_lv_pmos w=0.15u l=9u ; matches xspo
-xcint VINT VSS cap_cmim w=115.5u l=115.5u ; 20 pF, corner near 30 Hz
+* servo output, divided by 1000 in the last PMOS mirror of each side
+* Both sides carry the whole 1/16 uA of their half of the pair down to the last mirror, so the
+* NMOS mirror runs far above its leakage at 85 C. The source side (xspa, xspo) and the sink
+* side (xsdr, xsdo) use the same two geometries, so the ratio's spread over the corners only
+* moves the servo's corner and not the well.
+xspa SDA SDA VIN VIN sg13_lv_pmos w=32u l=2u ng=8 ; VSG above 0.1 V at ff, 85 C, so the diode stays saturated
+xspo VINT SDA VIN VIN sg13_lv_pmos w=0.5u l=32u ; 1/1000 of the diode, 16 um2 for matching
+xspb SDB SDB VIN VIN sg13_lv_pmos w=32u l=2u ng=8 ; as xspa
+xspc SNB SDB VIN VIN sg13_lv_pmos w=32u l=2u ng=8 ; 1:1 into the NMOS mirror
+xsnb SNB SNB VSS VSS sg13_lv_nmos w=1u l=32u ng=2 ; long narrow fingers, drain voltage moves it 8 % at ff
+xsnc SGD SNB VSS VSS sg13_lv_nmos w=1u l=32u ng=2
+xsdr SGD SGD VIC VIC sg13_lv_pmos w=32u l=2u ng=8 ; as xspa, well on source
+xsdo VSS SGD VINT VINT sg13_lv_pmos w=0.5u l=32u ; matches xspo
+xcint VINT VSS cap_cmim w=115.5u l=115.5u ; 20 pF, servo loop crossover near 150 Hz
 
 * VIC, one VSG below VQ like VINT
-xvic VIC VIC VQ VQ sg13_lv_pmos w=1.12u l=0.5u ; xfq density with xsdr's 16 nA added
+xvic VIC VIC VQ VQ sg13_lv_pmos w=3u l=2u ng=3 ; xfq's unit, one more for xsdr's 1/16 uA
 xvc1 VIC VBN VCS1 VSS sg13_lv_nmos w=1u l=2u ; as the xfq sink
 xvc2 VCS1 VBN VCS2 VSS sg13_lv_nmos w=1u l=2u
 xvc3 VCS2 VBN VCS3 VSS sg13_lv_nmos w=1u l=2u
@@ -63,7 +63,7 @@ xvc7 VCS6 VBN VCS7 VSS sg13_lv_nmos w=1u l=2u
 xvc8 VCS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 
 * VQ flipped voltage follower
-xfq VXQ VINT VQ VQ sg13_lv_pmos w=1u l=0.5u ; well on its source, VIN in the well would reach VQ
+xfq VXQ VINT VQ VQ sg13_lv_pmos w=2u l=2u ng=2 ; well on its source, VIN in the well would reach VQ; VIC copies its VSG
 xfqo VQ VXQI VIN VIN sg13_lv_pmos w=1u l=2u ; VSG of 0.3 V or more keeps xfq saturated at ff, 85 C
 xfq1 VXQ VBN FQS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA, fixed in both ranges
 xfq2 FQS1 VBN FQS2 VSS sg13_lv_nmos w=1u l=2u
@@ -74,10 +74,12 @@ xfq6 FQS5 VBN FQS6 VSS sg13_lv_nmos w=1u l=2u
 xfq7 FQS6 VBN FQS7 VSS sg13_lv_nmos w=1u l=2u
 xfq8 FQS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 xfqa VQ VBNA VSS VSS sg13_lv_nmos w=1u l=2u ; active only, more gm at VQ
-xcxq VXQ VIN cap_cmim w=8u l=8u ; 0.1 pF, dominant pole of the follower loop
+xcxq VXQZ VIN cap_cmim w=8u l=8u ; 0.1 pF, dominant pole of the follower loop
+xrxa VXQ VXQY VSS rppd w=0.5u l=393.5u ; 400 kOhm in two units, zero near 4 MHz against VQ's own pole
+xrxb VXQY VXQZ VSS rppd w=0.5u l=393.5u
 
 * VPT follower for the tracker diode
-xft VXT VINT VPT VPT sg13_lv_pmos w=1u l=0.5u ; matched to xfq
+xft VXT VINT VPT VPT sg13_lv_pmos w=2u l=2u ng=2 ; matched to xfq
 xfto VPT VXTI VIN VIN sg13_lv_pmos w=1u l=2u ; sources the tracker diode current
 xft1 VXT VBN FTS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA, as xfq
 xft2 FTS1 VBN FTS2 VSS sg13_lv_nmos w=1u l=2u
@@ -112,4 +114,7 @@ xasw VAO BGOODB VINT VSS sg13_lv_nmos w=0.3u l=0.5u
 * The pull-up only keeps the well from floating before the bias is up. It is weak, so that
 * ff_amp holds the well near VP against it once biased, and its release at BGOOD is small.
 xwsw WELL BGOOD VIN VIN sg13_lv_pmos w=0.15u l=4u
+* The pull-up conducts only once VIN passes its threshold, so early in the supply ramp the
+* well lagged VIN by 0.28 V at ss and 0 C. 2 pF from VIN keeps it within 0.21 V.
+xcwu WELL VIN cap_cmim w=36.5u l=36.5u
 .ends level_shift
