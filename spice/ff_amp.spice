@@ -5,9 +5,9 @@
 
 * gain network, K = 1 + R2 / (R1a + r_T + r_ff || R_par)
 * Every resistor is the same 200 kOhm unit, so the units can be interleaved.
-* The pass device's optimum K falls by a fifth from 0 C to 85 C. r_T is a triode PMOS
-* biased in weak inversion from a fixed current, so its resistance rises with temperature
-* against the rppd units and K follows the optimum over the corners.
+* The pass device's optimum K is about a fifth lower at ff and 85 C than at ss and 0 C.
+* r_T is a triode PMOS biased in weak inversion from a fixed current, so its resistance
+* rises with temperature against the rppd units and K follows the optimum over the corners.
 xr2a WELL VR2A VSS rppd w=0.5u l=393.5u ; R2, seven units
 xr2b VR2A VR2B VSS rppd w=0.5u l=393.5u
 xr2c VR2B VR2C VSS rppd w=0.5u l=393.5u
