@@ -6,7 +6,7 @@
 * gain network, K = 1 + R2 / (R1a + r_T + r_ff || R_par)
 * Every resistor is the same 200 kOhm unit, so the units can be interleaved.
 * The pass device's optimum K is about a fifth lower at ff and 85 C than at ss and 0 C.
-* r_T is a triode PMOS biased in weak inversion from a fixed current, so its resistance
+* r_T is a triode PMOS biased near weak inversion from a fixed current, so its resistance
 * rises with temperature against the rppd units and K follows the optimum over the corners.
 xr2a WELL VR2A VSS rppd w=0.5u l=393.5u ; R2, seven units
 xr2b VR2A VR2B VSS rppd w=0.5u l=393.5u
@@ -25,7 +25,7 @@ xrp1 VNR VQ VSS rppd w=0.5u l=393.5u ; R_par, two units in parallel, bounds K at
 xrp2 VNR VQ VSS rppd w=0.5u l=393.5u
 
 * r_T gate, one VSG below VQ at 1/8 uA
-xtd VTB VTB VQ VQ sg13_lv_pmos w=4u l=4u ; weak inversion at every corner
+xtd VTB VTB VQ VQ sg13_lv_pmos w=4u l=4u ; moderate inversion at 1/8 uA, long for matching
 xtb1 VTB VBN TBS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA
 xtb2 TBS1 VBN TBS2 VSS sg13_lv_nmos w=1u l=2u
 xtb3 TBS2 VBN TBS3 VSS sg13_lv_nmos w=1u l=2u
@@ -71,8 +71,8 @@ xcbd VCB VCB VIN VIN sg13_lv_pmos w=2u l=2u ng=2 ; two units
 
 * Each clamp subtracts half its tail from its pair's small side before any current reaches VM.
 * Below the threshold the small side cannot fill the PMOS threshold source, so the output
-* mirror's diode sits at VSG = 0 and the clamp adds no conductance to the gain network
-* (a leaking clamp output at 85 C had taken K from 6 to 3).
+* mirror's diode sits at VSG = 0 and the clamp adds no conductance to the gain network.
+* A clamp output that leaks into VM at 85 C acts as a conductance across R2 and can halve K.
 
 * upper clamp, WELL above VP by 8:1
 xcua VCU WELL VCUT VSS sg13_lv_nmos w=1u l=4u ; 8:1 puts the threshold near 75 mV

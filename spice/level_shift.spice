@@ -7,7 +7,7 @@
 xra1 VX VRA VSS rppd w=1u l=787u ; R_a, two 200 kOhm units, 1 um wide for matching
 xra2 VRA VSS VSS rppd w=1u l=787u
 xrb VIN VP VSS rppd w=1u l=787u ; R_b, one unit
-xsink VP VGI VX VSS sg13_lv_nmos w=1u l=4u ; VG near the load diode, so the pair drains match
+xsink VP VGI VX VSS sg13_lv_nmos w=1u l=4u ; VG one VGS above VX, near the load diode at ss
 
 * VP error amplifier
 xera VRD VREF VRT VSS sg13_lv_nmos w=4u l=8u ; low VGS leaves the tail 0.2 V, long against the drains' mismatch
