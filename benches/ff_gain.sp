@@ -22,13 +22,15 @@ vps ps 0 dc 0 ac 1
 vpg pg 0 dc 0
 vpd pd 0 dc 0
 vpw pw 0 dc 0
-xsource ps pg pd pw psense pass_device
+xsource ps pg pd pw psense pleak pass_device
 vpsense psense 0 dc 0
+vpleak pleak 0 dc 0
 vqs qs 0 dc 0
 vqd qd 0 dc 0
 vqw qw 0 dc 0 ac 1
-xwell qs pg qd qw qsense pass_device
+xwell qs pg qd qw qsense qleak pass_device
 vqsense qsense 0 dc 0
+vqleak qleak 0 dc 0
 
 .control
 set wr_singlescale
@@ -91,6 +93,8 @@ foreach supply 1.15 1.32
     alter vqw dc=hold_well
     alter vpsense dc=hold_drain
     alter vqsense dc=hold_drain
+    alter vpleak dc=hold_drain
+    alter vqleak dc=hold_drain
 
     ac dec 1 1k 100k
     let k_dut = mag(v(xdut.well)/v(vin))
