@@ -43,6 +43,29 @@ Four faults came up while the pass device was drawn, each found by the kit's KLa
 - signoff could not evaluate {pass_ng*10u} when sizes.spice came only from the configuration's include, so spice/pass_device.spice includes it itself.
 - A test array of 48 fingers shorted VIN, VOUT and SENSE through the buses, because the buses did not fit its width. The script now refuses an array too narrow for its buses.
 
+## K at the fast corner: clamps leaking into the gain tap
+
+At ff and 85 C K was 2.95 to 3.17 at 1 kHz and 3.56 to 3.86 at 100 kHz against an optimum of 5.70 to 6.21 (ff_gain, schematic). The clamps' output devices leaked about 1 uS into VM (a 4/1 um NMOS at VGS = 20 mV carried 76 nA), which halved K (3.17 against 6.1 with the clamps disconnected, ff, 10 mA, 1 kHz), and their 3 pF loops made K differ between 1 kHz and 100 kHz. Each clamp now subtracts half its tail from its pair's small side before a PMOS output mirror, so below threshold the mirror's diode sits at VSG = 0 and the clamp adds no conductance to the gain network. K at ff, 10 mA, 1 kHz went from 3.17 to 6.07.
+
+## K could not fit every corner with fixed resistors
+
+The optimum K falls by about a fifth from ss, 0 C to ff, 85 C, and at 0.5 mA the two 10 % windows do not overlap, so no ratio of rppd units holds every corner. The gain network gained r_T, a PMOS in triode near weak inversion on a fixed eighth of IBIAS, whose resistance rises with temperature against the rppd units. The worst deviation from the optimum went from 22 % through 9, 6 and 3.3 % to 4.4 % in the final network (ff_gain over both supply ends, three active loads and 1 mA in sleep, schematic).
+
+## Feed-forward side effects of the new network
+
+- In sleep K drooped at 100 kHz because ff_amp's loop crossed near 220 kHz. A 3/4 uA sleep tail and a 0.55 pF Miller capacitor fixed it.
+- The first dead-zone clamp had no current limit, and the well dropped 0.66 V during start-up at tt. Each clamp's output is now limited by its mirror to about 1/4 uA, which gave 0.237 V.
+- R2's own pole near the crossover took ff_amp's margin to 38.6 degrees. 30 fF across R2 cancels it.
+- The faster servo took the VQ follower's margin to 35 degrees. 400 kOhm in series with its 0.1 pF adds a zero and gives 57 degrees or more.
+
+## Well shift off at the fast corner
+
+The well's mean shift was 0.188 V at ff and 85 C. The cause was a systematic error in the servo's NMOS mirror, not leakage: it ran at 10 nA with its drains 0.5 V apart when hot, a 47 % gain error, and the 0.15/9 um output devices and the VIC copy added spread. The new servo has a 16/4 um pair a side, every branch at 62.5 nA, a long NMOS mirror and its division by 1000 in the last PMOS mirror of each side. R_a and R_b are 1 um wide and the VP pair 8 um long. The means are now 0.198 to 0.200 V at every corner, with a sigma of 2.5 mV (well_level, 30 samples, schematic).
+
+## Well lagging the supply ramp
+
+With the new servo the well fell 0.2805 V below the source at ss during start-up, because the weak pull-up is below its threshold early in the ramp. 2 pF from VIN to WELL holds it, and the drop is 0.227 V at ss (startup, schematic).
+
 # Attempts on rows still missed
 
 Each figure names its bench and corner; all are from the schematic.
