@@ -73,7 +73,7 @@ runs:
 layout: setup $(foreach block,$(LAYOUT_BLOCKS),layout-$(block))
 
 # Each klayout process gets its own TMPDIR, where the kit's PCell library writes a module.
-layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl
+layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl $(LAYOUT_DIR)/%.extracted.spice
 	rm -rf $(LAYOUT_DIR)/$*/drc $(LAYOUT_DIR)/$*/lvs
 	mkdir -p $(LAYOUT_DIR)/$*/drc $(LAYOUT_DIR)/$*/lvs $(LAYOUT_DIR)/$*/tmp
 	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) $(KLAYOUT_TECH)/drc/run_drc.py \
@@ -97,7 +97,7 @@ layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl
 	    echo "$*: the extracted netlist did not simulate" >&2; exit 1; fi
 
 # signoff reads the GDS, so make must not remove it as an intermediate
-.SECONDARY: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).cdl)
+.SECONDARY: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).cdl $(LAYOUT_DIR)/$(block).extracted.spice)
 
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/sizes.spice
 	mkdir -p $(LAYOUT_DIR)/$*/tmp
@@ -105,6 +105,13 @@ $(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/sizes.spice
 
 $(LAYOUT_DIR)/%.cdl: spice/%.spice spice/sizes.spice layout/cdl.py
 	$(PYTHON) layout/cdl.py spice/$*.spice --out $@
+
+# Magic gives every finger of a multi-finger device as a device of its own, which made the
+# benches up to 20 times slower. The fingers on the same four nets are joined into one device
+# with ng, with their junction areas summed, and every extracted capacitor is kept.
+$(LAYOUT_DIR)/%.extracted.spice: $(LAYOUT_DIR)/%.gds layout/fingers.py
+	signoff extract -D extracted= signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice --out $@
 
 # small pictures of the drawn blocks for the documents
 layout-png: $(foreach block,$(LAYOUT_BLOCKS),doc/$(block).png)
