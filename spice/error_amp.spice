@@ -33,13 +33,15 @@ xdp dp dp VSS VSS sg13_lv_nmos w={ea_mirror_w} l=4u ng=2
 * VREF side to the PMOS mirror, cascoded like the output sink so the two match
 xmc pmc ncb msc VSS sg13_lv_nmos w={2*ea_mirror_w} l=2u ng=2
 xmr msc dm VSS VSS sg13_lv_nmos w={ea_mirror_w} l=4u ng=2
-xpdc pmc pcb pds VIN sg13_lv_pmos w={2*ea_out_w} l=2u ng=4
+* eight fingers of 7.5 um, under the 10 um where the lv PMOS threshold rises
+xpdc pmc pcb pds VIN sg13_lv_pmos w={2*ea_out_w} l=2u ng=8
 xpd pds pmc VIN VIN sg13_lv_pmos w={ea_out_w} l=4u ng=4
 
 * output, long devices for gain; the sink is ground-referenced
 * The lv NMOS keeps a low output resistance even at L = 4 um, and the loop needs 60 dB
 * here because the gate is ground-referenced, so both sides are low-voltage cascodes.
-xpoc EAOUT pcb pos VIN sg13_lv_pmos w={2*ea_out_w} l=2u ng=4
+* fingers as in xpdc
+xpoc EAOUT pcb pos VIN sg13_lv_pmos w={2*ea_out_w} l=2u ng=8
 xpo pos pmc VIN VIN sg13_lv_pmos w={ea_out_w} l=4u ng=4
 xnc EAOUT ncb nsc VSS sg13_lv_nmos w={2*ea_mirror_w} l=2u ng=2
 xno nsc dp VSS VSS sg13_lv_nmos w={ea_mirror_w} l=4u ng=2
@@ -48,11 +50,15 @@ xno nsc dp VSS VSS sg13_lv_nmos w={ea_mirror_w} l=4u ng=2
 xpcb ncb tbias VIN VIN sg13_lv_pmos w=2u l=2u
 xncb ncb ncb VSS VSS sg13_lv_nmos w=1u l=4u
 xnpb pcb ncb VSS VSS sg13_lv_nmos w=1u l=4u
-xppb pcb pcb VIN VIN sg13_lv_pmos w=2u l=4u
+* 4 um wide leaves 0.16 to 0.20 V across xpo in the active range (0.23 to 0.29 V at 2 um),
+* which lifts the top of the output window by about 50 mV
+xppb pcb pcb VIN VIN sg13_lv_pmos w=4u l=4u
 
 * Miller capacitor and nulling resistor from VOUT
-* 3 pF puts the crossover near 2 MHz with the 10.6 uA tail; 5 kOhm puts the zero near 10 MHz
-xcm EAOUT cmr cap_cmim w=44.7u l=44.7u
+* 2.7 pF puts the crossover near 2 MHz with the 10.6 uA tail; 5 kOhm puts the zero near 12 MHz.
+* It is 10 % under 3 pF to give back the 0.6 dB of loop gain lost in the gate buffer's level
+* shift (gain 0.93), which the sleep PSRR at 10 kHz at ff needs.
+xcm EAOUT cmr cap_cmim w=42.4u l=42.4u
 xrm cmr VOUT VSS rppd w=1u l=19u
 
 .ends error_amp
