@@ -66,6 +66,22 @@ The well's mean shift was 0.188 V at ff and 85 C. The cause was a systematic err
 
 With the new servo the well fell 0.2805 V below the source at ss during start-up, because the weak pull-up is below its threshold early in the ramp. 2 pF from VIN to WELL holds it, and the drop is 0.227 V at ss (startup, schematic).
 
+## Error amplifier output below its window at the slow corner
+
+At ss, 0 C, 1.15 V and 10 mA the pass gate sits at 0.58 V and the PMOS follower takes 0.45 V, so EAOUT was 0.13 V, both devices of the cascoded sink were in triode and the amplifier's gain fell to 20 dB (PSRR at 10 Hz 13.6 dB, psrr bench). An NMOS follower now lifts EAOUT by one VGS. A first trial at 10/2 um shifted too much at the fast corner (EAOUT 1.09 V at 0.5 mA, 37 dB). A 40/0.5 um follower deep in weak inversion shifts by 0.22 V at ss, 0 C and 10 mA but only 0.13 V at ff, 85 C and 0.5 mA, because its threshold falls with the corner and the temperature more than its body effect takes back. EAOUT now spans 0.355 V (ss, 10 mA) to 0.993 V (ff, 0.5 mA) and the gain at 10 Hz is 60.5 to 62.4 dB at 10 mA (ea_window, schematic). A wider cascode bias diode (xppb, 4 um) lifts the top of the amplifier's window by about 50 mV.
+
+## Sleep PSRR at the fast corner with the level shift
+
+The NMOS follower's gain of 0.93 took 0.6 dB off the loop gain, and psrr_sleep at ff fell to 29.66 dB. C_M went from 3.0 to 2.7 pF, which gives 30.55 dB (psrr_sleep, schematic).
+
+## Range change with the level shift
+
+The first gate buffer with the NMOS follower moved VOUT by 267 mV on a range change at tt, because ACT cut the active follower fingers at once while the 19 uA pull-up faded with VBNA over 2 us, and the follower's small sink could not pull the gate down in time. A constant 0.5 uA sink gave 488 mV. A finger switch on VBNA at L = 0.13 um was too weak at tt, and at L = 1 um it leaked about 1 uA in sleep at ff, where the gain at 10 uA fell to 26 dB. Cutting the active pull-up leg with ACT together with the active fingers gives 98 to 127 mV over the corners (range_change, schematic), still above the stretch row's 20 mV.
+
+## Operating points found from scratch
+
+From-scratch operating points at ss with the ideal current-source load failed in about 6 of 20 trials (1 to 10 mA, schematic, before and after the new gate buffer), and moving any node or probe changed which ones failed. Each failing case converged with the load replaced by a resistor, and several without the kit's well diode. The failing mismatch samples were run as transient start-ups with their own seeds (VIN ramped from 0, 300 us), and every one settled at the normal state (VOUT 0.895 to 0.908 V, EAOUT within 15 mV of nominal), so these are solver failures and not a second state.
+
 # Attempts on rows still missed
 
 Each figure names its bench and corner; all are from the schematic.
