@@ -34,6 +34,54 @@ In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90
 
 A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open.
 
+## Pass device layout
+
+Four faults came up while the pass device was drawn, each found by the kit's KLayout DRC or LVS on build/layout/pass_device.gds.
+
+- Abutting ntap1 strips at the ring's corners put contacts 0.155 um apart (Cnt.b). The side strips now stop 0.3 um short, and a drawn Metal1 ring closes the loop.
+- The dummy fingers have gate, source and drain on one net, but their well is a fourth net, so the kit's LVS keeps them as devices and the first run did not match. They are now in the schematic, where they add only junction and overlap capacitance (regulation at tt gives the same output to 0.01 mV, ripple the same well drop to 0.01 mV).
+- signoff could not evaluate {pass_ng*10u} when sizes.spice came only from the configuration's include, so spice/pass_device.spice includes it itself.
+- A test array of 48 fingers shorted VIN, VOUT and SENSE through the buses, because the buses did not fit its width. The script now refuses an array too narrow for its buses.
+
+## K at the fast corner: clamps leaking into the gain tap
+
+At ff and 85 C K was 2.95 to 3.17 at 1 kHz and 3.56 to 3.86 at 100 kHz against an optimum of 5.70 to 6.21 (ff_gain, schematic). The clamps' output devices leaked about 1 uS into VM (a 4/1 um NMOS at VGS = 20 mV carried 76 nA), which halved K (3.17 against 6.1 with the clamps disconnected, ff, 10 mA, 1 kHz), and their 3 pF loops made K differ between 1 kHz and 100 kHz. Each clamp now subtracts half its tail from its pair's small side before a PMOS output mirror, so below threshold the mirror's diode sits at VSG = 0 and the clamp adds no conductance to the gain network. K at ff, 10 mA, 1 kHz went from 3.17 to 6.07.
+
+## K could not fit every corner with fixed resistors
+
+The optimum K falls by about a fifth from ss, 0 C to ff, 85 C, and at 0.5 mA the two 10 % windows do not overlap, so no ratio of rppd units holds every corner. The gain network gained r_T, a PMOS in triode near weak inversion on a fixed eighth of IBIAS, whose resistance rises with temperature against the rppd units. The worst deviation from the optimum went from 22 % through 9, 6 and 3.3 % to 4.4 % in the final network (ff_gain over both supply ends, three active loads and 1 mA in sleep, schematic).
+
+## Feed-forward side effects of the new network
+
+- In sleep K drooped at 100 kHz because ff_amp's loop crossed near 220 kHz. A 3/4 uA sleep tail and a 0.55 pF Miller capacitor fixed it.
+- The first dead-zone clamp had no current limit, and the well dropped 0.66 V during start-up at tt. Each clamp's output is now limited by its mirror to about 1/4 uA, which gave 0.237 V.
+- R2's own pole near the crossover took ff_amp's margin to 38.6 degrees. 30 fF across R2 cancels it.
+- The faster servo took the VQ follower's margin to 35 degrees. 400 kOhm in series with its 0.1 pF adds a zero and gives 57 degrees or more.
+
+## Well shift off at the fast corner
+
+The well's mean shift was 0.188 V at ff and 85 C. The cause was a systematic error in the servo's NMOS mirror, not leakage: it ran at 10 nA with its drains 0.5 V apart when hot, a 47 % gain error, and the 0.15/9 um output devices and the VIC copy added spread. The new servo has a 16/4 um pair a side, every branch at 62.5 nA, a long NMOS mirror and its division by 1000 in the last PMOS mirror of each side. R_a and R_b are 1 um wide and the VP pair 8 um long. The means are now 0.198 to 0.200 V at every corner, with a sigma of 2.5 mV (well_level, 30 samples, schematic).
+
+## Well lagging the supply ramp
+
+With the new servo the well fell 0.2805 V below the source at ss during start-up, because the weak pull-up is below its threshold early in the ramp. 2 pF from VIN to WELL holds it, and the drop is 0.227 V at ss (startup, schematic).
+
+## Error amplifier output below its window at the slow corner
+
+At ss, 0 C, 1.15 V and 10 mA the pass gate sits at 0.58 V and the PMOS follower takes 0.45 V, so EAOUT was 0.13 V, both devices of the cascoded sink were in triode and the amplifier's gain fell to 20 dB (PSRR at 10 Hz 13.6 dB, psrr bench). An NMOS follower now lifts EAOUT by one VGS. A first trial at 10/2 um shifted too much at the fast corner (EAOUT 1.09 V at 0.5 mA, 37 dB). A 40/0.5 um follower deep in weak inversion shifts by 0.22 V at ss, 0 C and 10 mA but only 0.13 V at ff, 85 C and 0.5 mA, because its threshold falls with the corner and the temperature more than its body effect takes back. EAOUT now spans 0.355 V (ss, 10 mA) to 0.993 V (ff, 0.5 mA) and the gain at 10 Hz is 60.5 to 62.4 dB at 10 mA (ea_window, schematic). A wider cascode bias diode (xppb, 4 um) lifts the top of the amplifier's window by about 50 mV.
+
+## Sleep PSRR at the fast corner with the level shift
+
+The NMOS follower's gain of 0.93 took 0.6 dB off the loop gain, and psrr_sleep at ff fell to 29.66 dB. C_M went from 3.0 to 2.7 pF, which gives 30.55 dB (psrr_sleep, schematic).
+
+## Range change with the level shift
+
+The first gate buffer with the NMOS follower moved VOUT by 267 mV on a range change at tt, because ACT cut the active follower fingers at once while the 19 uA pull-up faded with VBNA over 2 us, and the follower's small sink could not pull the gate down in time. A constant 0.5 uA sink gave 488 mV. A finger switch on VBNA at L = 0.13 um was too weak at tt, and at L = 1 um it leaked about 1 uA in sleep at ff, where the gain at 10 uA fell to 26 dB. Cutting the active pull-up leg with ACT together with the active fingers gives 98 to 127 mV over the corners (range_change, schematic), still above the stretch row's 20 mV.
+
+## Operating points found from scratch
+
+From-scratch operating points at ss with the ideal current-source load failed in about 6 of 20 trials (1 to 10 mA, schematic, before and after the new gate buffer), and moving any node or probe changed which ones failed. Each failing case converged with the load replaced by a resistor, and several without the kit's well diode. The failing mismatch samples were run as transient start-ups with their own seeds (VIN ramped from 0, 300 us), and every one settled at the normal state (VOUT 0.895 to 0.908 V, EAOUT within 15 mV of nominal), so these are solver failures and not a second state.
+
 # Attempts on rows still missed
 
 Each figure names its bench and corner; all are from the schematic.
