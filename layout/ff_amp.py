@@ -32,38 +32,38 @@ def tap(net):
 
 
 # Floorplan, rows from the bottom and items from the left; sizes come from the schematic.
-# R1a is split in halves around the rppd across r_ff, with the R2 units in two runs of three on
-# either side, so R2, R1a and that rppd share one centroid.
+# The twelve gain-network units stand side by side with R2's, R1's and R_par's centroids within
+# a quarter unit of the array's centre, the best that whole units allow; r_T and r_ff follow.
 ROWS = [
-    [res("xr2d"), res("xr2e"), res("xr2f"),
-     res("xr1a", part=0, parts=2), res("xrpar"), res("xr1a", "bottom", part=1, parts=2),
-     res("xr2c", reverse=True), res("xr2b", reverse=True), res("xr2a", reverse=True),
-     mos("xrff", "d"), tap("VQ"), res("xrz", count=2), cap("xcc", "up")],
+    [res("xrp1"), res("xr2a"), res("xr2b"), res("xr1a", reverse=True), res("xr1b"),
+     res("xr2c"), res("xr2d"), res("xr2e"), res("xr2f"), res("xr2g"), res("xr1c"), res("xrp2"),
+     tap("VQ"), mos("xrt", "s"), mos("xrff", "s"), mos("xtd", "s"), tap("VQ"), cap("xcf", "up")],
 
-    # output sink, tail and input pair (ABBA)
+    # output sink, tails and input pair (ABBA)
     [tap("VSS"), mos("xosa", "s", 0, 2), tap("VSS"), mos("xosa", "s", 1, 2), mos("xos2", "s"), mos("xos1", "s"),
      tap("VSS"), mos("xit2", "s"), mos("xit1", "s"),
      mos("xinp", "d", 0, 2), mos("xinm", "s", 0, 2), mos("xinm", "d", 1, 2), mos("xinp", "s", 1, 2),
-     mos("xita", "s"), tap("VSS")],
+     mos("xita", "s"), *(mos(f"xit{index}", "d") for index in range(3, 7)), tap("VSS"),
+     *(mos(f"xtb{index}", "d") for index in range(1, 9)), tap("VSS")],
 
     # load pair (ABBA), output device and the clamps' PMOS, in one VIN well
     [tap("VIN"), mos("xld", "d", 0, 2), mos("xlo", "s", 0, 2), mos("xlo", "d", 1, 2), mos("xld", "s", 1, 2),
      tap("VIN"), mos("xout", "s"), tap("VIN"),
-     mos("xcud", "d"), mos("xcum", "s"), mos("xpud", "d"), mos("xpum", "s"), tap("VIN"),
-     mos("xcld", "d"), mos("xclm", "s"), tap("VIN")],
+     mos("xcbd", "s"), mos("xcut", "s"), mos("xcud", "d"), mos("xcuo", "s"), tap("VIN"),
+     mos("xclt", "s"), mos("xcld", "d"), mos("xclm", "s"), tap("VIN")],
 
-    # upper clamp
+    # upper clamp and the threshold line
     [tap("VSS"), mos("xcub", "d", 0, 2), mos("xcua", "d"), mos("xcub", "s", 1, 2), tap("VSS"),
      *(mos(f"xcu{index}", "d") for index in range(1, 9)), tap("VSS"),
-     *(mos(f"xeu{index}", "d") for index in range(1, 9)), mos("xeud", "s"), mos("xeum", "s"), tap("VSS")],
+     *(mos(f"xcb{index}", "d") for index in range(1, 9)), tap("VSS")],
 
-    # lower clamp
+    # lower clamp and its output mirror
     [tap("VSS"), mos("xcla", "d", 0, 2), mos("xclb", "d"), mos("xcla", "s", 1, 2), tap("VSS"),
      *(mos(f"xcl{index}", "d") for index in range(1, 9)), tap("VSS"),
-     *(mos(f"xel{index}", "d") for index in range(1, 9)), mos("xeld", "s"), mos("xelm", "s"), tap("VSS")],
+     mos("xeld", "s"), mos("xelo", "s"), tap("VSS")],
 
-    # the clamps' capacitors
-    [cap("xceu", "down"), cap("xcel", "down")],
+    # Miller network
+    [cap("xcc", "down"), res("xrz", "bottom", count=12)],
 ]
 
 # rppd segments near 40 um long, so a 393.5 um unit is ten
