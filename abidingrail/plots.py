@@ -28,7 +28,7 @@ def run_folder(root, bench, corner="tt"):
 def plot_regulation(folder, which, out):
     data = read_wrdata(folder / f"regulation_{which}.dat")
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(data["i-sweep"] * 1e3, data["vout"], marker=".")
+    axes.plot(data["v-sweep"] * 1e3, data["vout"], marker=".")
     axes.axhline(0.864, color="grey", linestyle="--")
     axes.axhline(0.936, color="grey", linestyle="--")
     axes.set_xlabel("load current (mA)")

@@ -204,6 +204,7 @@ def margin_figures(name, margin):
 
 def loop_gain(folder, options):
     margins = loop_margins(folder)
+    expected_loops(margins, options)
     by_range = {loop_range: [] for loop_range in RANGES}
     for name in margins:
         loop_range = name.split("_", 1)[0]
@@ -223,10 +224,22 @@ def loop_gain(folder, options):
     return figures
 
 
+def expected_loops(margins, options):
+    """The loops that the bench must have written, from --expect."""
+    expected = [name.strip() for name in (options.expect or "").split(",") if name.strip()]
+    if not expected:
+        raise PostError("--expect is required, as the loop names that the deck writes")
+    missing = sorted(set(expected) - set(margins))
+    extra = sorted(set(margins) - set(expected))
+    if missing or extra:
+        raise PostError(f"loop-gain files do not match --expect (missing {missing}, extra {extra})")
+
+
 def named_loops(folder, options):
     margins = loop_margins(folder)
     if not margins:
         raise PostError("no lg_<name>_v.dat / lg_<name>_i.dat pair")
+    expected_loops(margins, options)
     figures = []
     for name, margin in margins.items():
         figures += margin_figures(name, margin)
@@ -334,6 +347,8 @@ def main(argv=None):
         bench = benches.add_parser(name)
         if name == "load_step":
             bench.add_argument("--edges", required=True, help="start:end of each load edge, e.g. 20u:21u,40u:41u")
+        if name in ("loop_gain", "ff_loop", "level_loop"):
+            bench.add_argument("--expect", help="the loops that the deck writes, e.g. active_10m,sleep_1m")
     options = parser.parse_args(argv)
 
     try:

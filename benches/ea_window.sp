@@ -16,7 +16,10 @@ xdut vin vout 0 vref ibias range fbd fb vq vq well well vm vm vg vg vxq vxq vxt 
 + abidingrail_core
 vi fb fbd dc 0 ac 1
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 option numdgt=7
@@ -25,20 +28,20 @@ option numdgt=7
 foreach point 1 2 3 4
   if $point = 1
     set name = active_500u
-    alter iload dc=500u
+    alter vload dc=500u
   end
   if $point = 2
     set name = active_10m
-    alter iload dc=10m
+    alter vload dc=10m
   end
   if $point = 3
     set name = sleep_10u
     alter vrange dc=0
-    alter iload dc=10u
+    alter vload dc=10u
   end
   if $point = 4
     set name = sleep_1m
-    alter iload dc=1m
+    alter vload dc=1m
   end
 
   * Every analysis starts from an empty set of plots, so a failed op or ac leaves

@@ -12,7 +12,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 * Two copies of the pass device at the chip's operating point, gate held and drain held at VOUT,
 * one rippled at its source and one at its well. The optimum K nulls the drain current:
@@ -62,7 +65,7 @@ foreach supply 1.15 1.32
       alter vrange dc=$supply
       set range_name = active
     end
-    alter iload dc=$load
+    alter vload dc=$load
 
     * a failed operating point leaves no vectors behind, so the check below stops the run
     destroy all

@@ -29,7 +29,10 @@ xdut vin vout 0 vref ibias range fb fb vq vq well well vm vmi vg vg vxq vxq vxt 
 vi vmi vm dc 0 ac 1
 ii 0 vmi dc 0 ac 0
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale
@@ -37,7 +40,7 @@ set wr_vecnames
 option numdgt=7
 
 foreach load 500u 10m
-  alter iload dc=$load
+  alter vload dc=$load
   alter vi acmag=1
   alter ii acmag=0
   ac dec 20 1k 1g
@@ -54,7 +57,7 @@ end
 
 alter vrange dc=0
 foreach load 10u 1m
-  alter iload dc=$load
+  alter vload dc=$load
   alter vi acmag=1
   alter ii acmag=0
   ac dec 20 1k 1g

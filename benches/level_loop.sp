@@ -28,7 +28,10 @@ ii_vq 0 x_vq dc 0 ac 0
 vi_vpt x_vpt vxt dc 0 ac 0
 ii_vpt 0 x_vpt dc 0 ac 0
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale
@@ -51,7 +54,7 @@ foreach loop vp servo vq vpt
 end
 
 alter vrange dc=0
-alter iload dc=1m
+alter vload dc=1m
 foreach loop vp servo vq vpt
   alter vi_$loop acmag=1
   ac dec 20 0.01 1g

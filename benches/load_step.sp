@@ -12,7 +12,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 pwl(0 0.5m 10u 0.5m 11u 10m 20u 10m 21u 0.5m)
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 pwl(0 0.5m 10u 0.5m 11u 10m 20u 10m 21u 0.5m)
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale

@@ -16,7 +16,10 @@ xdut vin vout 0 vref ibias range fbd fb vq vq well well vm vm vg vg vxq vxq vxt 
 vi fb fbd dc 0 ac 1
 ii 0 fb dc 0 ac 0
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale
@@ -24,8 +27,8 @@ set wr_vecnames
 option numdgt=7
 
 foreach load 500u 1m 10m
-  alter iload dc=$load
-  dc iload $load $load 1m
+  alter vload dc=$load
+  dc vload $load $load 1m
   let vout = v(vout)
   let vin = v(vin)
   let well = v(well)
@@ -47,8 +50,8 @@ end
 
 alter vrange dc=0
 foreach load 10u 100u 1m
-  alter iload dc=$load
-  dc iload $load $load 1m
+  alter vload dc=$load
+  dc vload $load $load 1m
   let vout = v(vout)
   let vin = v(vin)
   let well = v(well)

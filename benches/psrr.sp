@@ -20,7 +20,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale
@@ -28,7 +31,7 @@ set wr_vecnames
 option numdgt=7
 
 * operating point of the ac run, checked by the post script
-dc iload 10m 10m 1m
+dc vload 10m 10m 1m
 let vout = v(vout)
 let vin = v(vin)
 let well = v(xdut.well)

@@ -17,7 +17,10 @@ rrange_a vrg range_a 1k
 xdut_a vin_a vout_a 0 vref_a ibias_a range_a fbd_a fbd_a vq_a vq_a welld_a vp_a vm_a vm_a
 + vg_a vg_a vxq_a vxq_a vxt_a vxt_a vp_a abidingrail_core
 xcload_a vout_a 0 cap_cmim w=182.6u l=182.6u
-iload_a vout_a 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload_a load_set_a 0 dc 10m
+bload_a vout_a 0 i=v(load_set_a)*tanh(v(vout_a)/0.05)
 
 * sleep range, 1 mA
 rsup_s vs vin_s 0.5
@@ -28,7 +31,8 @@ rrange_s 0 range_s 1k
 xdut_s vin_s vout_s 0 vref_s ibias_s range_s fbd_s fbd_s vq_s vq_s welld_s vp_s vm_s vm_s
 + vg_s vg_s vxq_s vxq_s vxt_s vxt_s vp_s abidingrail_core
 xcload_s vout_s 0 cap_cmim w=182.6u l=182.6u
-iload_s vout_s 0 1m
+vload_s load_set_s 0 dc 1m
+bload_s vout_s 0 i=v(load_set_s)*tanh(v(vout_s)/0.05)
 
 .control
 op

@@ -13,7 +13,10 @@ rrange vrg range 1k
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 * 20 us at each load: active 0.5, 1 and 10 mA, then sleep 10 uA, 0.1 mA and 1 mA
-iload vout 0 pwl(0 0.5m 20u 0.5m 20.1u 1m 40u 1m 40.1u 10m 60u 10m 60.1u 10u 80u 10u 80.1u 0.1m 100u 0.1m 100.1u 1m)
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 pwl(0 0.5m 20u 0.5m 20.1u 1m 40u 1m 40.1u 10m 60u 10m 60.1u 10u 80u 10u 80.1u 0.1m 100u 0.1m 100.1u 1m)
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .tran 20n 120u
 * the supply source's current flows out of its + node, so -i(vsup) is drawn from VIN

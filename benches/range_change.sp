@@ -13,7 +13,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 1m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 1m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .tran 5n 100u
 .meas tran vout_before avg v(vout) from=15u to=20u

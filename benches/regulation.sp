@@ -16,7 +16,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
 set wr_singlescale
@@ -24,7 +27,7 @@ set wr_vecnames
 option numdgt=7
 
 * active range, 0.5 to 10 mA
-dc iload 0.5m 10m 0.5m
+dc vload 0.5m 10m 0.5m
 wrdata regulation_active.dat vout
 let active_min = vecmin(v(vout))
 let active_max = vecmax(v(vout))
@@ -33,7 +36,7 @@ set amax = "$&active_max"
 
 * sleep range, 10 uA to 1 mA
 alter vrange dc=0
-dc iload 10u 1m 45u
+dc vload 10u 1m 45u
 wrdata regulation_sleep.dat vout
 let vout_min_v = vecmin(v(vout))
 let vout_max_v = vecmax(v(vout))

@@ -13,7 +13,10 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 * The operating point is solved on its own first, because at ss and 0 C the transient's
 * own first solution fails where this one converges and is then reused.

@@ -15,10 +15,13 @@ rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 10m
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 dc 10m
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
-dc iload 0.5m 10m 0.5m
+dc vload 0.5m 10m 0.5m
 let shift = v(vin) - v(xdut.well)
 let active_min = vecmin(shift)
 let active_max = vecmax(shift)
@@ -26,7 +29,7 @@ set amin = "$&active_min"
 set amax = "$&active_max"
 
 alter vrange dc=0
-dc iload 10u 1m 45u
+dc vload 10u 1m 45u
 let shift = v(vin) - v(xdut.well)
 let shift_min_v = vecmin(shift)
 let shift_max_v = vecmax(shift)

@@ -14,7 +14,10 @@ rrange vrg range 1k
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
 * active: 0.5 to 10 mA and back; 1 mA across the range changes; sleep: 10 uA and back
-iload vout 0 pwl(0 0.5m 20u 0.5m 21u 10m 35u 10m 36u 0.5m 50u 0.5m 51u 1m 80u 1m 81u 10u 95u 10u 96u 1m 140u 1m)
+* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* method cannot pull VOUT below ground while it searches for the operating point
+vload load_set 0 pwl(0 0.5m 20u 0.5m 21u 10m 35u 10m 36u 0.5m 50u 0.5m 51u 1m 80u 1m 81u 10u 95u 10u 96u 1m 140u 1m)
+bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .tran 20n 140u
 * settled windows, each from 8 us after an event to the next one

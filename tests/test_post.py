@@ -184,7 +184,7 @@ def test_loop_gain_reports_lowest_margin_in_each_range(loops, simulate, post, tm
     for name in ("active_10ua", "active_10ma", "sleep_10ua", "sleep_1ma"):
         copy_point(simulate, tmp_path, name)
 
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ua,active_10ma,sleep_10ua,sleep_1ma")
     assert result.returncode == 0, result.stderr
     assert len(figures) == 18
     assert figures["vout_dc_sleep_1ma_v"] == pytest.approx(0.9, abs=1e-6)
@@ -199,17 +199,17 @@ def test_loop_gain_reports_lowest_margin_in_each_range(loops, simulate, post, tm
 
 def test_loop_gain_fails_without_a_partner_or_a_range(loops, post, tmp_path):
     copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma")
     assert_failed(result, figures, "no loop-gain point in the sleep range")
 
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     (tmp_path / "lg_sleep_1ma_i.dat").unlink()
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "lg_sleep_1ma_v.dat has no lg_sleep_1ma_i.dat partner")
 
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     copy_loop(loops["1meg"][0], tmp_path, "idle_1ma")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma,idle_1ma")
     assert_failed(result, figures, "lg_idle_1ma")
 
 
@@ -217,16 +217,16 @@ def test_loop_gain_checks_the_operating_point_of_every_point(loops, simulate, po
     copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     copy_point(simulate, tmp_path, "active_10ma")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "missing ['sleep_1ma']")
 
     copy_point(simulate, tmp_path, "sleep_1ma", rtop=120)
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "dc_sleep_1ma: VOUT is 0.8400 V")
 
     copy_point(simulate, tmp_path, "sleep_1ma")
     copy_point(simulate, tmp_path, "sleep_10ua")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "extra ['sleep_10ua']")
 
 
@@ -234,7 +234,7 @@ def test_loop_gain_fails_on_a_positive_feedback_point(loops, simulate, post, tmp
     copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     copy_loop(simulate("tian_two_pole.sp", polarity=-1), tmp_path, "sleep_10ua")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma,sleep_10ua")
     assert_failed(result, figures, "positive feedback")
 
 
@@ -242,7 +242,7 @@ def test_loop_gain_fails_on_unaltered_probe(loops, post, tmp_path):
     copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     shutil.copy(tmp_path / "lg_sleep_1ma_v.dat", tmp_path / "lg_sleep_1ma_i.dat")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "same run")
 
 
@@ -250,7 +250,7 @@ def test_loop_gain_fails_on_an_empty_file(loops, post, tmp_path):
     copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
     copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
     (tmp_path / "lg_active_10ma_i.dat").write_text("")
-    result, figures = post("loop_gain", tmp_path)
+    result, figures = post("loop_gain", tmp_path, "--expect", "active_10ma,sleep_1ma")
     assert_failed(result, figures, "empty")
 
 
@@ -262,7 +262,7 @@ def test_named_loops_report_lowest_margin(loops, simulate, two_pole_margin, post
     load = 1 / (1 / 10e3 + 1 / 20e3)
     loaded_phase, loaded_crossover = two_pole_margin(100 * 1e-3 * load, 1e3, 1e6 * 10e3 / load)
 
-    result, figures = post(bench, tmp_path)
+    result, figures = post(bench, tmp_path, "--expect", ",".join(names))
     assert result.returncode == 0, result.stderr
     assert set(figures) == {f"pm_{name}_deg" for name in names} | {f"ugf_{name}_hz" for name in names} | {"pm_min_deg"}
     assert figures[f"pm_{names[0]}_deg"] == pytest.approx(loops["3meg"][1][0], abs=0.2)
@@ -272,14 +272,29 @@ def test_named_loops_report_lowest_margin(loops, simulate, two_pole_margin, post
 
 
 def test_named_loops_fail_without_any_pair(post, tmp_path):
-    result, figures = post("ff_loop", tmp_path)
+    result, figures = post("ff_loop", tmp_path, "--expect", "active_10m")
     assert_failed(result, figures, "no lg_")
 
 
 def test_named_loops_reject_a_clashing_name(loops, post, tmp_path):
     copy_loop(loops["1meg"][0], tmp_path, "min")
-    result, figures = post("level_loop", tmp_path)
+    result, figures = post("level_loop", tmp_path, "--expect", "min")
     assert_failed(result, figures, "repeat")
+
+
+@pytest.mark.parametrize("bench", ["ff_loop", "level_loop", "loop_gain"])
+def test_loops_must_match_the_expected_names(loops, post, tmp_path, bench):
+    copy_loop(loops["1meg"][0], tmp_path, "active_10ma")
+    copy_loop(loops["1meg"][0], tmp_path, "sleep_1ma")
+
+    result, figures = post(bench, tmp_path)
+    assert_failed(result, figures, "--expect is required")
+
+    result, figures = post(bench, tmp_path, "--expect", "active_10ma,sleep_1ma,sleep_10ua")
+    assert_failed(result, figures, "missing ['sleep_10ua']")
+
+    result, figures = post(bench, tmp_path, "--expect", "active_10ma")
+    assert_failed(result, figures, "extra ['sleep_1ma']")
 
 
 # Load step
