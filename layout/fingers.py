@@ -1,8 +1,10 @@
-"""Parallel fingers of an extracted netlist joined into one multi-finger device."""
+"""Parallel fingers of an extracted netlist joined into one multi-finger device, and series
+strips of a resistor joined into one resistor."""
 
 import argparse
 import re
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 from cdl import NetlistError, logical_lines, number
@@ -79,13 +81,134 @@ def device(index, key, fingers):
     return " ".join(fields)
 
 
+def read_strip(line):
+    """Ends, body, width and length of one rppd instance line, or None for any other line."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    positional = [word for word in words if "=" not in word]
+    if len(positional) != 5 or positional[4].lower() != "rppd":
+        return None
+    sizes = {}
+    for word in words[5:]:
+        key, _, value = word.partition("=")
+        sizes[key.lower()] = number(value)
+    if set(sizes) != {"w", "l", "b"}:
+        raise NetlistError(f"{positional[0]}: rppd with parameters {sorted(sizes)}, not w, l and b")
+    if sizes["b"] != 0:
+        raise NetlistError(f"{positional[0]}: rppd with bends, which the join cannot add up")
+    return positional[1], positional[2], positional[3], sizes["w"], sizes["l"]
+
+
+def join_series(text):
+    """The netlist with every chain of rppd strips joined into one rppd of their summed length.
+
+    A joint is a net inside a subcircuit that is not a port, joins exactly two strips of one
+    width and body, and touches nothing else but capacitors. Each capacitor on a joint is
+    split into two halves, one at each end of its chain, and a half whose two nodes are then
+    the same net is dropped.
+    """
+    output = []
+    lines = iter(logical_lines(text))
+    for line in lines:
+        if line.split()[0].lower() != ".subckt":
+            output.append(line)
+            continue
+        body = []
+        for inner in lines:
+            if inner.split()[0].lower() == ".ends":
+                break
+            body.append(inner)
+        else:
+            raise NetlistError(".subckt has no .ends")
+        output += [line, *join_chains(set(line.split()[2:]), body), inner]
+    return "\n".join(output) + "\n"
+
+
+def join_chains(ports, body):
+    strips, users = {}, defaultdict(list)
+    for index, line in enumerate(body):
+        words = line.split()
+        strip = read_strip(line)
+        if strip is not None:
+            strips[index] = strip
+            users[strip[0]].append(index)
+            users[strip[1]].append(index)
+        elif words[0][0].upper() != "C":
+            for node in words[1:]:
+                if "=" in node:
+                    break
+                users[node].append(index)
+
+    joints = set()
+    for node, indices in users.items():
+        if node in ports or len(indices) != 2 or not all(index in strips for index in indices):
+            continue
+        first, second = (strips[index] for index in indices)
+        if indices[0] != indices[1] and first[2:4] == second[2:4]:
+            joints.add(node)
+
+    # walk each chain from one of its ends
+    chain_of, chains = {}, []
+    for start, strip in strips.items():
+        if start in chain_of or (strip[0] in joints and strip[1] in joints):
+            continue
+        node = strip[1] if strip[0] not in joints else strip[0]
+        members, index, end = [], start, strip[0] if strip[0] not in joints else strip[1]
+        while True:
+            members.append(index)
+            chain_of[index] = len(chains)
+            if node not in joints:
+                break
+            index = next(other for other in users[node] if other != index)
+            a, b = strips[index][:2]
+            node = b if a == node else a
+        chains.append((end, node, members))
+    if len(chain_of) != len(strips):
+        raise NetlistError("a ring of rppd strips with no end")
+
+    ends_of = {}
+    for end, other, members in chains:
+        for index in members:
+            for node in strips[index][:2]:
+                if node in joints:
+                    ends_of[node] = (end, other)
+
+    joined, count = [], 0
+    for index, line in enumerate(body):
+        if index in strips:
+            end, other, members = chains[chain_of[index]]
+            if index == members[0]:
+                _, _, bulk, width, _ = strips[index]
+                length = sum(strips[member][4] for member in members)
+                joined.append(f"Xr{count} {end} {other} {bulk} rppd w={width:.10g} l={length:.10g} b=0")
+                count += 1
+            continue
+        words = line.split()
+        if words[0][0].upper() == "C" and (words[1] in joints or words[2] in joints):
+            joined += split_capacitor(words, ends_of)
+            continue
+        joined.append(line)
+    return joined
+
+
+def split_capacitor(words, ends_of):
+    name, first, second, value = words[0], words[1], words[2], number(words[3])
+    sides = [ends_of.get(first, (first,)), ends_of.get(second, (second,))]
+    share = value / (len(sides[0]) * len(sides[1]))
+    lines = []
+    for one in sides[0]:
+        for two in sides[1]:
+            if one != two:
+                lines.append(f"{name}_{len(lines)} {one} {two} {share:.6g}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = join_fingers(arguments.netlist.read_text())
+        text = join_series(join_fingers(arguments.netlist.read_text()))
     except (OSError, NetlistError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1

@@ -33,15 +33,16 @@ xtrk  VIN VSS VOUT VPT SENSE VTRK VBN VBNA load_tracker
 xwell WELL VSS ddnwpsub w=37.15u l=86.27u
 
 * estimated wire loads, ideal because they stand for wiring, not for devices
-* The pass device's own wiring is extracted from its layout. GATE, WELL, SENSE and LEAK keep
-* 20 fF each for a 200 um Metal2 run to the next block (about 0.1 fF/um with its edges).
+* The drawn blocks' own wiring is extracted from their layouts. Each net between blocks keeps
+* 20 fF for a 200 um Metal2 run to the next block (about 0.1 fF/um with its edges), and the
+* bias lines, which reach every block, 50 fF.
 cw_gate  GATE  VSS 20f
 cw_well  WELL  VSS 20f
 cw_leak  LEAK  VSS 20f
 cw_eaout EAOUT VSS 30f
 cw_fb    FBD   VSS 20f
-cw_vp    VP    VSS 30f
-cw_vq    VQD   VSS 30f
+cw_vp    VP    VSS 20f
+cw_vq    VQD   VSS 20f
 cw_vtrk  VTRK  VSS 20f
 cw_sense SENSE VSS 20f
 cw_vbn   VBN   VSS 50f

@@ -114,3 +114,50 @@ print i(vb1) i(vb2)
     assert set(currents) == {"i(vb1)", "i(vb2)"}, result.stdout + result.stderr
     assert abs(currents["i(vb1)"]) > 1e-4
     assert currents["i(vb2)"] == pytest.approx(currents["i(vb1)"], rel=1e-6)
+
+
+def strip_lines(text):
+    return sorted(line.split() for line in text.splitlines() if line.startswith("Xr"))
+
+
+def test_strips_in_series_become_one_resistor():
+    lines = strip_lines(fingers.join_series((CASES / "extracted_strips.spice").read_text()))
+    resistors = {tuple(sorted(words[1:3])): words for words in lines}
+    # A to B through n1 and n2 is 100 um; B is a port, and n3 joins two widths
+    assert set(resistors) == {("A", "B"), ("B", "C"), ("C", "n3"), ("D", "n3")}
+    assert float(resistors[("A", "B")][6].split("=")[1]) == pytest.approx(100e-6)
+    assert float(resistors[("B", "C")][6].split("=")[1]) == pytest.approx(40e-6)
+    assert resistors[("C", "n3")][5] == "w=1e-06"
+    assert all(words[3] == "SUB" and words[7] == "b=0" for words in lines)
+
+
+def test_capacitors_on_joints_go_half_to_each_end():
+    text = fingers.join_series((CASES / "extracted_strips.spice").read_text())
+    capacitors = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            pair = tuple(sorted(words[1:3]))
+            capacitors[pair] = capacitors.get(pair, 0) + float(words[3])
+    assert capacitors[("A", "SUB")] == pytest.approx(2e-16)
+    assert capacitors[("B", "SUB")] == pytest.approx(2e-16)
+    assert capacitors[("A", "C")] == pytest.approx(1e-16)
+    assert capacitors[("B", "C")] == pytest.approx(1e-16)
+    # n1 to n2 lies inside one chain, so half of it spans the chain and the rest is dropped
+    assert capacitors[("A", "B")] == pytest.approx(0.5e-16)
+    assert "n1" not in text and "n2" not in text
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".subckt s A B\nX0 A B 0 rppd l=40u w=0.5u b=1\n.ends s\n", "bends"),
+        (".subckt s A B\nX0 A B 0 rppd l=40u w=0.5u\n.ends s\n", "not w, l and b"),
+        (".subckt s A B\nX0 A B 0 rppd l=4x0u w=0.5u b=0\n.ends s\n", "not a number"),
+        (".subckt s A B\nX0 n2 n1 0 rppd l=40u w=0.5u b=0\nX1 n1 n2 0 rppd l=40u w=0.5u b=0\n.ends s\n", "ring"),
+        (".subckt s A B\nX0 A B 0 rppd l=40u w=0.5u b=0\n", "no .ends"),
+    ],
+)
+def test_garbled_strips_fail(text, message):
+    with pytest.raises(NetlistError, match=message):
+        fingers.join_series(text)
