@@ -18,9 +18,10 @@ $(error RANGE must be active or sleep)
 endif
 
 # drawn blocks, and the bench that simulates each one's extracted netlist in the whole regulator
-LAYOUT_BLOCKS := pass_device ff_amp
+LAYOUT_BLOCKS := pass_device ff_amp level_shift
 LAYOUT_BENCH_pass_device := psrr
 LAYOUT_BENCH_ff_amp := ff_loop
+LAYOUT_BENCH_level_shift := level_loop
 
 # The kit's PCells, DRC and LVS run in the Python that has the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -100,7 +101,7 @@ layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl $(LAYOUT_DIR)/%.extracted.spic
 # signoff reads the GDS, so make must not remove it as an intermediate
 .SECONDARY: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).cdl $(LAYOUT_DIR)/$(block).extracted.spice)
 
-$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/cdl.py spice/%.spice spice/sizes.spice
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/kit.py layout/rows.py layout/cdl.py spice/%.spice spice/sizes.spice
 	mkdir -p $(LAYOUT_DIR)/$*/tmp
 	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) layout/$*.py --out $@
 

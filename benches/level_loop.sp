@@ -1,5 +1,14 @@
 * level_loop: the level shift's loops by Tian's probe, both ranges at 10 mA and 1 mA
 .include spice/abidingrail.spice
+.include spice/bias.spice
+.include spice/error_amp.spice
+.include spice/gate_buffer.spice
+.include spice/divider.spice
+.include spice/pass_device.spice
+.include spice/bleeder.spice
+.include spice/level_shift.spice
+.include spice/ff_amp.spice
+.include spice/load_tracker.spice
 
 * At ss and 0 C the direct first iteration of the operating point runs into NaN after the
 * load steps, while gmin stepping from the start converges.
