@@ -13,6 +13,17 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
+def klayout_python():
+    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True)
+    if found.returncode != 0:
+        pytest.fail(f"{python} has no klayout module, so the layout tests cannot run")
+    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
+        pytest.fail("no ihp-sg13g2 kit under PDK_ROOT")
+    return python
+
+
+@pytest.fixture(scope="session")
 def ngspice():
     path = shutil.which("ngspice")
     if path is None:

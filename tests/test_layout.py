@@ -89,17 +89,6 @@ def test_missing_include_or_schematic_fails_and_writes_nothing(tmp_path):
 
 # the pass device's layout script, in the Python that has the kit's PCells
 
-@pytest.fixture(scope="module")
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True)
-    if found.returncode != 0:
-        pytest.fail(f"{python} has no klayout module, so the layout tests cannot run")
-    if not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir():
-        pytest.fail("no ihp-sg13g2 kit under PDK_ROOT")
-    return python
-
-
 def draw(python, folder, pass_ng):
     (folder / "tmp").mkdir(exist_ok=True)
     sizes = folder / "sizes.spice"
