@@ -30,7 +30,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUT_DIR := $(BUILD)/layout
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png crossings model datasheet clean
+.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png crossings compare model datasheet clean
 
 all: sizes test
 
@@ -110,11 +110,10 @@ $(LAYOUT_DIR)/%.cdl: spice/%.spice spice/sizes.spice layout/cdl.py
 
 # Magic gives every finger of a multi-finger device as a device of its own, which made the
 # benches up to 20 times slower. The fingers on the same four nets are joined into one device
-# with ng, with their junction areas summed, and every extracted capacitor is kept. Each rppd
-# drawn as strips in series is joined into one resistor of the summed length, with the
-# capacitance of its joints split between its ends, because the hundred-odd joints of ff_amp's
-# strips left the operating point at ss and 0 C without a solution. The joined resistor lacks
-# the heads of the inner strips, 0.6 % of a 393.5 um unit and the same in every such unit.
+# with ng, with their junction areas summed, and every extracted capacitor is kept. The rppd
+# strips in series are joined into sections of one 393.5 um unit, with the capacitance of the
+# dropped joints split between the section's ends, because the hundred-odd joints of ff_amp's
+# strips left the operating point at ss and 0 C without a solution.
 $(LAYOUT_DIR)/%.extracted.spice: $(LAYOUT_DIR)/%.gds layout/fingers.py
 	signoff extract -D extracted= signoff/$*.toml $*
 	$(PYTHON) layout/fingers.py build/extracted/$*.spice --out $@
@@ -129,8 +128,15 @@ doc/%.png: $(LAYOUT_DIR)/%.gds layout/render.py
 # each block's shortest bench at the crossed corners, outside CI (doc/corner_crossings.md)
 CROSSINGS := ss_hot,ff_cold,ff_low,ss_high,ff_rc_wcs,ss_rc_bcs
 crossings: layout
-	signoff sim crossings/crossings.toml regulation well_level psrr ea_window ff_loop level_loop \
+	signoff sim runs/crossings.toml regulation well_level psrr ea_window ff_loop level_loop \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings
+
+# the rows that count with the core extracted, from the schematic and from the layout
+compare: layout
+	signoff sim runs/schematic.toml psrr loop_gain --corner tt,slow,fast --samples 0 -j 4 \
+	  --out $(BUILD)/compare/schematic
+	signoff sim $(CONFIG) psrr loop_gain --corner tt,slow,fast --samples 0 -j 4 \
+	  --out $(BUILD)/compare/extracted
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -12,6 +12,8 @@ from cdl import NetlistError, logical_lines, number
 MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
 AREAS = ("ad", "as", "pd", "ps")
 KNOWN = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+# longest joined rppd section, one 393.5 um unit: 200 kOhm and about 40 fF, a pole near 20 MHz
+SECTION_LENGTH = 400e-6
 
 
 def read_finger(line):
@@ -98,13 +100,14 @@ def read_strip(line):
     return positional[1], positional[2], positional[3], sizes["w"], sizes["l"]
 
 
-def join_series(text):
-    """The netlist with every chain of rppd strips joined into one rppd of their summed length.
+def join_series(text, section_length=SECTION_LENGTH):
+    """The netlist with every chain of rppd strips joined into sections of their summed length.
 
-    A joint is a net inside a subcircuit that is not a port, joins exactly two strips of one
-    width and body, and touches nothing else but capacitors. Each capacitor on a joint is
-    split into two halves, one at each end of its chain, and a half whose two nodes are then
-    the same net is dropped.
+    A section holds as many strips as fit in section_length, so a long resistor keeps a few
+    of its joints and stays a distributed RC line. A joint is a net inside a subcircuit that is not a port, joins exactly two strips of one
+    width and body, and touches nothing else but capacitors. Each capacitor on a joint inside
+    a section is split into two halves, one at each end of the section, and a half whose two
+    nodes are then the same net is dropped.
     """
     output = []
     lines = iter(logical_lines(text))
@@ -119,11 +122,11 @@ def join_series(text):
             body.append(inner)
         else:
             raise NetlistError(".subckt has no .ends")
-        output += [line, *join_chains(set(line.split()[2:]), body), inner]
+        output += [line, *join_chains(set(line.split()[2:]), body, section_length), inner]
     return "\n".join(output) + "\n"
 
 
-def join_chains(ports, body):
+def join_chains(ports, body, section_length):
     strips, users = {}, defaultdict(list)
     for index, line in enumerate(body):
         words = line.split()
@@ -146,44 +149,47 @@ def join_chains(ports, body):
         if indices[0] != indices[1] and first[2:4] == second[2:4]:
             joints.add(node)
 
-    # walk each chain from one of its ends
-    chain_of, chains = {}, []
+    # walk each chain from one of its ends, then cut it into sections
+    chain_of, sections = set(), []
     for start, strip in strips.items():
         if start in chain_of or (strip[0] in joints and strip[1] in joints):
             continue
         node = strip[1] if strip[0] not in joints else strip[0]
-        members, index, end = [], start, strip[0] if strip[0] not in joints else strip[1]
+        index, section = start, ([strip[0] if strip[0] not in joints else strip[1]], [])
         while True:
-            members.append(index)
-            chain_of[index] = len(chains)
+            if section[1] and sum(strips[member][4] for member in section[1]) + strips[index][4] > section_length:
+                sections.append(section)
+                section = ([section[0][-1]], [])
+            section[0].append(node)
+            section[1].append(index)
+            chain_of.add(index)
             if node not in joints:
                 break
             index = next(other for other in users[node] if other != index)
             a, b = strips[index][:2]
             node = b if a == node else a
-        chains.append((end, node, members))
+        sections.append(section)
     if len(chain_of) != len(strips):
         raise NetlistError("a ring of rppd strips with no end")
 
-    ends_of = {}
-    for end, other, members in chains:
-        for index in members:
-            for node in strips[index][:2]:
-                if node in joints:
-                    ends_of[node] = (end, other)
+    ends_of, first_of = {}, {}
+    for position, (nodes, members) in enumerate(sections):
+        first_of[members[0]] = position
+        for node in nodes[1:-1]:
+            ends_of[node] = (nodes[0], nodes[-1])
 
-    joined, count = [], 0
+    joined = []
     for index, line in enumerate(body):
         if index in strips:
-            end, other, members = chains[chain_of[index]]
-            if index == members[0]:
+            if index in first_of:
+                nodes, members = sections[first_of[index]]
                 _, _, bulk, width, _ = strips[index]
                 length = sum(strips[member][4] for member in members)
-                joined.append(f"Xr{count} {end} {other} {bulk} rppd w={width:.10g} l={length:.10g} b=0")
-                count += 1
+                joined.append(f"Xr{first_of[index]} {nodes[0]} {nodes[-1]} {bulk} rppd "
+                              f"w={width:.10g} l={length:.10g} b=0")
             continue
         words = line.split()
-        if words[0][0].upper() == "C" and (words[1] in joints or words[2] in joints):
+        if words[0][0].upper() == "C" and (words[1] in ends_of or words[2] in ends_of):
             joined += split_capacitor(words, ends_of)
             continue
         joined.append(line)

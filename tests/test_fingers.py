@@ -161,3 +161,15 @@ def test_capacitors_on_joints_go_half_to_each_end():
 def test_garbled_strips_fail(text, message):
     with pytest.raises(NetlistError, match=message):
         fingers.join_series(text)
+
+
+def test_long_chain_keeps_a_joint_between_sections():
+    text = fingers.join_series((CASES / "extracted_strips.spice").read_text(), section_length=85e-6)
+    resistors = {tuple(sorted(words[1:3])): float(words[6].split("=")[1]) for words in strip_lines(text)}
+    # 40 + 40 um fit in one section and the 20 um strip starts the next, so n2 stays
+    assert resistors[("A", "n2")] == pytest.approx(80e-6)
+    assert resistors[("B", "n2")] == pytest.approx(20e-6)
+    assert "n1" not in text
+    capacitors = [line.split() for line in text.splitlines() if line.startswith("C")]
+    to_n2 = sum(float(words[3]) for words in capacitors if "n2" in words[1:3] and "SUB" in words[1:3])
+    assert to_n2 == pytest.approx(2e-16)

@@ -82,27 +82,55 @@ The first gate buffer with the NMOS follower moved VOUT by 267 mV on a range cha
 
 From-scratch operating points at ss with the ideal current-source load failed in about 6 of 20 trials (1 to 10 mA, schematic, before and after the new gate buffer), and moving any node or probe changed which ones failed. Each failing case converged with the load replaced by a resistor, and several without the kit's well diode. The failing mismatch samples were run as transient start-ups with their own seeds (VIN ramped from 0, 300 us), and every one settled at the normal state (VOUT 0.895 to 0.908 V, EAOUT within 15 mV of nominal), so these are solver failures and not a second state.
 
-# Attempts on rows still missed
+## Operating point of the extracted ff_amp
 
-Each figure names its bench and corner; all are from the schematic.
+With ff_amp simulated from its layout the psrr bench at ss and 0 C found no operating point, and after 20 minutes of the transient fallback it had not finished (signoff sim, psrr, slow). Magic gives each 393.5 um rppd unit as the ten 39.35 um strips that are drawn, and ngspice flagged a singular matrix at the joints between strips, 125 of them in ff_amp alone. Gmin stepping from the start (noopiter) did not help. Joining every chain into one rppd made the bench converge in 74 s, but it lumped R2's 1.4 MOhm and its 0.26 pF of body capacitance into one pi section, which raised ff_amp's margin at tt from 51.0 to 56.6 degrees (ff_loop, extracted). The extracted netlists now join the strips into sections of at most 400 um, one 393.5 um unit each as in the schematic (layout/fingers.py), with each dropped joint's capacitance split between its section's ends. The psrr bench at ss and 0 C then converges in about 2.5 minutes (58.9 and 40.2 dB at 10 Hz and 100 kHz), and ff_amp's margin at tt is 51.3 degrees against 51.0 with every strip (ff_loop, extracted). A joined section has no heads at its inner joints, which is 0.6 % of a 393.5 um unit and the same in every unit of the gain network.
 
-## psrr_10hz (at least 46 dB), missed at ss, 0 C
+## Level shift layout
 
-1. Plain current-mirror OTA: 27 dB at tt with the well following VIN (loop alone, first bench on the loop).
-2. Low-voltage cascodes on both output branches: 43 dB at tt with the 1.5 mm pass device, then 58 dB at tt with a wider follower (buf_w = 54 um) and the 2.88 mm pass device; 14 dB at ss, 0 C, because the error amplifier's output sits at 0.14 V there, below the cascode's headroom.
-3. Pass device resized from the tables (2.88 mm): 58.6 dB at tt, 65.5 dB at ff, 13.6 dB at ss (psrr bench).
+Three faults came up while the level shift was drawn, found by the kit's KLayout DRC and LVS.
 
-The analysis: with a ground-referenced gate the 10 Hz rejection is about the feedback factor (0.44) times the amplifier's gain, so the amplifier needs about 55 dB at every corner. At ss, 0 C, VIN = 1.15 V and 10 mA the gate sits near 0.58 V and the follower takes 0.44 V, which leaves about 0.14 V for the amplifier's output. A cascoded sink needs about 0.35 V, and the lv NMOS without a cascode gives under 40 dB. The ways out are a lower follower VSG (a bulk-driven follower), a pass device about four times wider, or an output sink that keeps its gain at 0.15 V. None is built yet.
+- The 20 pF integrator capacitor drawn as one 115.5 um square broke the kit's largest MIM area (MIM.g). It is now three 38.5 x 115.5 um units in parallel, written as three devices in the schematic.
+- With a contact bar only as wide as a 0.13 um gate, the contact stood out of the poly and the Metal1 was under its minimum width (Cnt.g, M1.a). A short gate's bar is now 0.4 um wide.
+- Dummy resistor strips written into the schematic and tied to VSS broke LVS, because the kit's LVS drops a shorted resistor from the layout but keeps it in the schematic. The dummies are drawn by the layout script alone.
 
-## psrr_100khz (at least 32 dB), missed at ss, 0 C
+## Ideal current load and the operating point
 
-1. K = 5.1 (five R2 units): 38.0 dB at tt, 22.6 dB at ss.
+With an ideal current source as the load, Newton's method could take VOUT below ground while searching for the operating point, and the ripple bench at ff and the ff_gain run at tt found none. Each bench now loads VOUT through a behavioural source whose current folds back below about 0.1 V (i = I_load tanh(VOUT / 50 mV)), which is within 1e-6 of the set current at 0.9 V. Every bench then converged at every corner, and the benches that had converged before gave the same figures (range_change 113 to 144 mV over the corners before and after, signoff sim).
+
+# Attempts on rows of the specification
+
+Each figure names its bench and corner. A row is missed where its last attempt says so.
+
+## psrr_10hz (at least 46 dB), met
+
+1. Plain current-mirror OTA: 27 dB at tt with the well following VIN (loop alone, first bench on the loop, schematic).
+2. Low-voltage cascodes on both output branches: 58 dB at tt, 14 dB at ss and 0 C, where the error amplifier's output sat at 0.14 V, below the cascode's headroom (psrr, schematic).
+3. Pass device resized from the tables (2.88 mm): 58.6 dB at tt, 65.5 dB at ff, 13.6 dB at ss (psrr, schematic).
+4. NMOS level shift between EAOUT and the PMOS follower (see the error amplifier window above): 58.9 dB at ss and 0 C with ff_amp, level_shift and the pass device simulated from their layouts (psrr, signoff sim, slow).
+
+## psrr_100khz (at least 32 dB), met
+
+1. K = 5.1 (five R2 units): 38.0 dB at tt, 22.6 dB at ss (psrr, schematic).
 2. K = 6.7 (seven units): 51.7 dB at tt; no operating point at ss.
-3. K = 6.0 (six units): 45.3 dB at tt, 33.8 dB at ff; no operating point at ss.
-4. Six units with 67 kOhm across r_ff and itl2 at 500: 46.1 dB at tt, 34.0 dB at ff, 30.1 dB at ss.
+3. Six units with 67 kOhm across r_ff: 46.1 dB at tt, 34.0 dB at ff, 30.1 dB at ss.
+4. The new gain network with r_T and the clamps that leak nothing (see above), seven R2 units, and the NMOS level shift: 39.4 dB at ss and 0 C with the core simulated from its layout (psrr, signoff sim, slow).
 
-The loop alone gives 26.6 dB at tt (psrr_no_ff run), so the row rests on the feed-forward and on the loop's gain at 100 kHz, which at ss is cut by the error amplifier's output at its rail, as for psrr_10hz.
+## psrr_sleep_10khz and pm_ff_amp at ff and 85 C, met
 
-## psrr_sleep_10khz and pm_ff_amp at ff and 85 C
+In sleep K is set mostly by the rppd across r_ff, because the replica current is small, and with 133 kOhm there K stayed near 4.4 against an optimum of about 6.4, which gave 29.4 to 29.8 dB at ff (psrr_sleep, schematic). With seven R2 units ff_amp's margin in sleep at ff fell to 41.5 degrees (ff_loop). A larger Miller capacitor and 67 kOhm across r_ff gave 30.3 dB and 49.4 degrees, and the final network with the 3/4 uA sleep tail gives 46.8 dB or more in sleep (psrr_sleep, signoff sim, every corner).
 
-Both were missed and are now met. In sleep K is set mostly by the rppd across r_ff, because the replica current is small, and with 133 kOhm there K stayed near 4.4 against an optimum of about 6.4, which gave 29.4 to 29.8 dB at ff (psrr_sleep bench) with five to seven R2 units. With seven units ff_amp's margin in sleep at ff fell to 41.5 degrees, and with six units to 44.9 degrees (ff_loop bench), because the 0.5 uA sleep tail puts its second pole near the crossover. A 0.6 pF Miller capacitor (from 0.5 pF) and 67 kOhm across r_ff (from 133 kOhm) give 30.3 dB and 49.4 degrees at ff, and K = 5.4 to 6.0 over 0.5 to 10 mA at tt (ff_gain run).
+## psrr_1mhz (stretch, at least 20 dB), missed
+
+1. Loop alone with the first feed-forward: 8.2 dB at ss (psrr, schematic).
+2. Final network, core extracted: 5.9 dB at ss and 0 C, 7.5 dB at tt (psrr, signoff sim).
+
+At 1 MHz the loop's gain is about one and ff_amp's own gain has fallen, so the rejection rests on K near its optimum at 1 MHz, which would need ff_amp's crossover near 20 MHz at sleep-range currents. No third attempt has been made, and the row is a stretch row.
+
+## range_change (stretch, at most 20 mV), missed
+
+1. VBNA switched at once: about 100 mV at tt (range_change, schematic).
+2. VBNA ramped over 2 us: 160 mV at tt.
+3. Active pull-up leg cut with the active follower fingers: 113 to 144 mV over the corners (range_change, signoff sim, core extracted).
+
+The output moves because the error amplifier's and the buffer's operating points move with their currents while VBNA ramps, faster than the loop follows in sleep. Holding the error amplifier's output through the change (a sample-and-hold on EAOUT during the ramp) is the next step and is not built.
