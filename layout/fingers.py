@@ -12,6 +12,8 @@ from cdl import NetlistError, logical_lines, number
 MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
 AREAS = ("ad", "as", "pd", "ps")
 KNOWN = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+# coupling below this goes to ground at both ends
+COUPLING_FLOOR = 0.1e-15
 # longest joined rppd section, one 393.5 um unit: 200 kOhm and about 40 fF, a pole near 20 MHz
 SECTION_LENGTH = 400e-6
 
@@ -208,13 +210,53 @@ def split_capacitor(words, ends_of):
     return lines
 
 
+def decouple(text, ground="VSS", floor=COUPLING_FLOOR):
+    """The netlist with its capacitors summed for each pair of nets, and each coupling capacitor
+    below floor moved to ground at both its ends, in each subcircuit that has ground as a port.
+
+    Hundreds of sub-femtofarad couplings made each factorisation of ff_amp's matrix about a
+    hundred times slower, with the operating point unchanged to a microvolt once they were grounded.
+    """
+    output = []
+    lines = iter(logical_lines(text))
+    for line in lines:
+        if line.split()[0].lower() != ".subckt" or ground not in line.split()[2:]:
+            output.append(line)
+            continue
+        output.append(line)
+        pairs = {}
+        for inner in lines:
+            words = inner.split()
+            if words[0].lower() == ".ends":
+                break
+            if words[0][0].upper() != "C":
+                output.append(inner)
+                continue
+            if len(words) != 4:
+                raise NetlistError(f"{words[0]}: a capacitor line other than name, two nets and value")
+            first, second, value = words[1], words[2], number(words[3])
+            if ground in (first, second) or value >= floor:
+                ends = [(first, second)]
+            else:
+                ends = [(first, ground), (second, ground)]
+            for pair in ends:
+                if pair[0] != pair[1]:
+                    key = tuple(sorted(pair))
+                    pairs[key] = pairs.get(key, 0.0) + value
+        else:
+            raise NetlistError(".subckt has no .ends")
+        output += [f"Cp{index} {first} {second} {value:.6g}" for index, ((first, second), value) in enumerate(pairs.items())]
+        output.append(inner)
+    return "\n".join(output) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = join_series(join_fingers(arguments.netlist.read_text()))
+        text = decouple(join_series(join_fingers(arguments.netlist.read_text())))
     except (OSError, NetlistError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1

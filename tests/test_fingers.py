@@ -133,6 +133,7 @@ def test_strips_in_series_become_one_resistor():
 
 def test_capacitors_on_joints_go_half_to_each_end():
     text = fingers.join_series((CASES / "extracted_strips.spice").read_text())
+    text = text[:text.index(".ends strips")]
     capacitors = {}
     for line in text.splitlines():
         if line.startswith("C"):
@@ -173,3 +174,37 @@ def test_long_chain_keeps_a_joint_between_sections():
     capacitors = [line.split() for line in text.splitlines() if line.startswith("C")]
     to_n2 = sum(float(words[3]) for words in capacitors if "n2" in words[1:3] and "SUB" in words[1:3])
     assert to_n2 == pytest.approx(2e-16)
+
+
+def capacitor_totals(text):
+    totals = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            pair = tuple(sorted(words[1:3]))
+            totals[pair] = totals.get(pair, 0) + float(words[3])
+    return totals
+
+
+def test_small_couplings_go_to_ground_and_parallel_ones_add():
+    text = fingers.decouple((CASES / "extracted_strips.spice").read_text())
+    coupled = text[text.index(".subckt coupled"):]
+    totals = capacitor_totals(coupled)
+    assert totals[("A", "B")] == pytest.approx(0.5e-15)
+    assert totals[("A", "VSS")] == pytest.approx(1.05e-15)
+    assert totals[("B", "VSS")] == pytest.approx(0.07e-15)
+    assert len([line for line in coupled.splitlines() if line.startswith("C")]) == len(totals)
+
+
+def test_block_without_ground_port_keeps_its_capacitors():
+    text = fingers.decouple((CASES / "extracted_strips.spice").read_text())
+    strips = text[text.index(".subckt strips"):text.index(".ends strips")]
+    assert capacitor_totals(strips)[("SUB", "n1")] == pytest.approx(4e-16)
+    assert "C2 n1 n2 1e-16" in strips
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(NetlistError, match="capacitor"):
+        fingers.decouple(".subckt s A VSS\nC0 A VSS 1f m=2\n.ends s\n")
+    with pytest.raises(NetlistError, match="not a number"):
+        fingers.decouple(".subckt s A VSS\nC0 A VSS x1\n.ends s\n")

@@ -10,3 +10,11 @@ C0 SUB n1 4e-16
 C1 n1 C 2e-16
 C2 n1 n2 1e-16
 .ends strips
+* couplings around a grounded block
+.subckt coupled A B VSS
+C0 A B 0.05f
+C1 A B 0.2f
+C2 A B 0.3f
+C3 A VSS 1f
+C4 B VSS 0.02f
+.ends coupled
