@@ -48,17 +48,20 @@ tables: setup
 sizes: tables
 	$(PYTHON) -m abidingrail.size --tables $(BUILD)/tables --out spice/sizes.spice
 
-# one range at the typical corner, on transistors
-sim: setup
+# one range at the typical corner, on transistors, with the drawn blocks extracted
+sim: layout
 	@mkdir -p $(BUILD)
 	@for bench in $(SIM_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee $(BUILD)/sim_$$bench.log || exit 1; \
 	done
 	$(PYTHON) -m abidingrail.plots --range $(RANGE) --from $(BUILD)/signoff --out $(BUILD)/plots
 
-# every bench at every corner, with the fixed-seed mismatch runs
-corners: setup
+# every bench at every corner, with the fixed-seed mismatch runs, and the recorded runs that
+# the datasheet carries at every corner
+corners: layout
 	signoff run $(CONFIG)
+	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change --corner tt,slow,fast \
+	  --samples 0 --out $(BUILD)/corners
 
 signoff: corners
 
@@ -66,10 +69,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # recorded runs with no locked row
-runs:
-	signoff sim $(CONFIG) ff_gain --corner tt --samples 0
-	signoff sim $(CONFIG) divider_ac --corner tt --samples 0
-	signoff sim $(CONFIG) psrr_no_ff --corner tt --samples 0
+runs: layout
+	signoff sim $(CONFIG) ff_gain divider_ac psrr_no_ff ea_window --corner tt --samples 0 \
+	  --out $(BUILD)/runs
 
 # GDS, the kit's DRC and LVS, and the extracted netlist simulated at tt, for each drawn block
 layout: setup $(foreach block,$(LAYOUT_BLOCKS),layout-$(block))

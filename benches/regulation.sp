@@ -34,9 +34,10 @@ let active_max = vecmax(v(vout))
 set amin = "$&active_min"
 set amax = "$&active_max"
 
-* sleep range, 10 uA to 1 mA
+* sleep range, 1 mA down to 10 uA; one mismatch sample at ss found no operating point from
+* scratch at 10 uA but finds the normal one at 1 mA
 alter vrange dc=0
-dc vload 10u 1m 45u
+dc vload 1m 10u -45u
 wrdata regulation_sleep.dat vout
 let vout_min_v = vecmin(v(vout))
 let vout_max_v = vecmax(v(vout))

@@ -28,8 +28,9 @@ let active_max = vecmax(shift)
 set amin = "$&active_min"
 set amax = "$&active_max"
 
+* sleep range from 1 mA down, as in the regulation bench
 alter vrange dc=0
-dc vload 10u 1m 45u
+dc vload 1m 10u -45u
 let shift = v(vin) - v(xdut.well)
 let shift_min_v = vecmin(shift)
 let shift_max_v = vecmax(shift)

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation only, and the plan was fixed after each finding. A second set of cases came later from a reading of the plan and the specification. This table keeps each failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. A run marked *later* does not exist yet and stands in ``signoff/pending``.
 
+The first whole circuit on transistors was then reviewed from its netlists, benches and a full sign-off run, which added cases C1 to C8. Their figures come from ``signoff sim`` and ``signoff run`` of ``signoff/abidingrail.toml`` with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, unless a row says otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -31,7 +33,7 @@ The plan was reviewed before any design work, by reading and hand calculation on
      - A ground-referenced r_ff gate made K far too high at the slow corner and too low at the fast one.
      - blocker
      - The replica current feeds a PMOS diode hung from a copy of VP, whose gate drives r_ff in the R1 leg.
-     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K at 0.5, 1 and 10 mA), at every corner.
+     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within @K_WORST@ of the optimum everywhere (@K_CORNERS@).
    * - 5
      - The FB node's pole (222 kOhm against 80 to 340 fF) sat at 2 to 9 MHz, near the crossover.
      - major
@@ -41,7 +43,7 @@ The plan was reviewed before any design work, by reading and hand calculation on
      - VQ's output impedance added to R1 and took 13 to 35% off K at 100 kHz.
      - major
      - VQ is driven by a follower whose output impedance is under 5% of the R1 leg at 100 kHz.
-     - ``ff_gain`` run: K at 1 kHz and 100 kHz within 10% of each other.
+     - ``ff_gain`` run at tt, ss and ff: K at 100 kHz is within @K_SPREAD@ of K at 1 kHz at every load, supply end and corner.
    * - 7
      - At ff and 85 C the pass device leaked about 20 uA with its gate at VIN, more than the 10 uA minimum load can absorb.
      - blocker
@@ -57,3 +59,43 @@ The plan was reviewed before any design work, by reading and hand calculation on
      - blocker
      - The diode hangs from VPT, a buffered copy of VP inside level_shift, and the level shift's current budget was redone for both ranges.
      - ``well_level`` rows over both ranges' loads, every corner with mismatch.
+   * - C1
+     - At ss, 0 C, 1.15 V and 10 mA EAOUT sat at 0.133 V, both devices of the cascoded sink were in triode, the amplifier's gain fell to 20 dB and PSRR at 10 Hz to 13.6 dB.
+     - blocker
+     - An sg13_lv_nmos follower (40/0.5 um, deep in weak inversion) lifts EAOUT by one VGS ahead of the PMOS follower. Its shift falls with the corner and the temperature, so the window's top stays under the PMOS cascode's headroom at ff. The window's hand budget is in the gate buffer's netlist.
+     - ``ea_window`` run: @EA_WINDOW@; ``psrr_10hz`` @PSRR10@.
+   * - C2
+     - At ff K was 2.95 to 3.17 at 1 kHz and 3.56 to 3.86 at 100 kHz against an optimum near 6, because the clamps' output devices leaked about 1 uS into VM. At ss K was 6.2 against 7.4.
+     - blocker
+     - Clamps that subtract half their tail before a PMOS output mirror, so they add no conductance below their threshold; r_T, a triode PMOS on a fixed eighth of IBIAS, so that K follows the optimum over temperature; seven R2 units.
+     - ``ff_gain`` at every corner and both supply ends (see entries 4 and 6); ``psrr_100khz`` @PSRR100@.
+   * - C3
+     - 11 to 13 of the 90 mismatch samples of regulation and well_level found no operating point.
+     - major
+     - C1 mended, and the load is a current that folds back below 0.1 V, so Newton's method cannot take VOUT below ground. The failing samples had settled at the normal state as transient start-ups with their own seeds, so they were solver failures.
+     - ``vout_low``, ``vout_high``, ``well_shift_low``, ``well_shift_high``: @MISMATCH@.
+   * - C4
+     - The well shift's 3-sigma low was 0.168 V at ff and 85 C. The servo's NMOS mirror ran at 10 nA with its drains 0.5 V apart when hot, a 47 % gain error, and its devices were small.
+     - major
+     - A servo with a 16/4 um pair a side, every branch at 62.5 nA, a long NMOS mirror, and R_a and R_b 1 um wide; the pairs and resistor units are matched in the layout.
+     - ``well_shift_low`` and ``well_shift_high``: @WELLSHIFT@.
+   * - C5
+     - Load steps in the sleep range and the range change under 1 mA move VOUT by 100 to 160 mV.
+     - minor here
+     - Recorded; the range change is a stretch row.
+     - ``load_step_sleep`` and ``range_change`` runs at every corner: @C5@.
+   * - C6
+     - The well's drop during start-up was 0.294 V at tt against 0.3 V.
+     - minor
+     - Each clamp's output limited to about 1/4 uA, and 2 pF from VIN to WELL, which holds the well while the weak pull-up is below its threshold.
+     - ``startup_well``: @STARTUP@.
+   * - C7
+     - The AC benches printed no dc check, so a failed operating point could give a plausible but wrong figure.
+     - minor
+     - psrr, psrr_sleep and loop_gain write their dc VOUT, VIN, WELL and bias-good before each AC sweep, and their post script fails the run when VOUT is off 0.90 V by more than 4 % or bias-good is low.
+     - ``tests/test_post.py`` (operating points 3.3 % and 4.7 % high and 3.7 % and 6.7 % low, bias-good low, and a missing or garbled file); every ``psrr``, ``psrr_sleep`` and ``loop_gain`` run prints ``vout_dc`` and ``well_shift_dc``.
+   * - C8
+     - With 30 mV of ripple at 100 kHz the clamps do not hold the well.
+     - note
+     - Stated as the ripple amplitude limit; 10 mV is the specification's.
+     - ``ripple`` also runs 30 mV: @C8@.

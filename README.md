@@ -9,8 +9,8 @@ AbidingRail is a capacitor-less LDO regulator for IHP SG13G2. It turns a noisy 1
        │  VQ = servo out ─R1a─r_ff─►(-)─R2──┘              │ gate  │     │ 50 pF
        │                      ▲ VTRK (PMOS diode on VPT)    │ SENSE ▼     │ load
        │                 load_tracker ◄──────── 1:N replica current       │
- VREF ─┼──►(-) error_amp ──EAOUT──► gate_buffer ──── GATE ──┘             │
-       │   (+)▲   C_M + R_M from VOUT                                     │
+ VREF ─┼──►(-) error_amp ─EAOUT─► gate_buffer ───── GATE ──┘             │
+       │   (+)▲  C_M + R_M       (NMOS shift, PMOS follower)              │
        │     FB ◄── divider (5 over 4 rppd units, C_FF across the top) ◄──┤
  IBIAS ┴──► bias ──► every block, bias-good;  RANGE ──► bias     bleeder ─┘
 ```
