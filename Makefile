@@ -116,7 +116,7 @@ $(LAYOUT_DIR)/%.cdl: spice/%.spice spice/sizes.spice layout/cdl.py
 # strips in series are joined into sections of one 393.5 um unit, with the capacitance of the
 # dropped joints split between the section's ends, because the hundred-odd joints of ff_amp's
 # strips left the operating point at ss and 0 C without a solution. Couplings under 0.1 fF go
-# to VSS at both ends, which made the dc benches ten times faster with the same results.
+# to VSS at both ends, which made the dc benches fifteen times faster with the same results.
 $(LAYOUT_DIR)/%.extracted.spice: $(LAYOUT_DIR)/%.gds layout/fingers.py
 	signoff extract -D extracted= signoff/$*.toml $*
 	$(PYTHON) layout/fingers.py build/extracted/$*.spice --out $@
@@ -136,9 +136,9 @@ crossings: layout
 
 # the rows that count with the core extracted, from the schematic and from the layout
 compare: layout
-	signoff sim $(CONFIG) psrr loop_gain --schematic --corner tt,slow,fast --samples 0 -j 4 \
+	signoff sim $(CONFIG) psrr psrr_sleep loop_gain ff_loop level_loop --schematic --corner tt,slow,fast --samples 0 -j 4 \
 	  --out $(BUILD)/compare/schematic
-	signoff sim $(CONFIG) psrr loop_gain --corner tt,slow,fast --samples 0 -j 4 \
+	signoff sim $(CONFIG) psrr psrr_sleep loop_gain ff_loop level_loop --corner tt,slow,fast --samples 0 -j 4 \
 	  --out $(BUILD)/compare/extracted
 
 model datasheet:

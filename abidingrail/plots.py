@@ -26,14 +26,17 @@ def run_folder(root, bench, corner="tt"):
 
 
 def plot_regulation(folder, which, out):
-    data = read_wrdata(folder / f"regulation_{which}.dat")
+    data = read_wrdata(folder / "regulation.dat")
+    # one sweep over both ranges; the points while RANGE moves belong to neither
+    pin = data["pin"]
+    keep = pin > 0.99 * pin.max() if which == "active" else pin < 1e-6
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(data["v-sweep"] * 1e3, data["vout"], marker=".")
+    axes.plot(data["load"][keep] * 1e3, data["vout"][keep], marker=".")
     axes.axhline(0.864, color="grey", linestyle="--")
     axes.axhline(0.936, color="grey", linestyle="--")
     axes.set_xlabel("load current (mA)")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title(f"Load regulation, {which} range, tt, schematic")
+    axes.set_title(f"Load regulation, {which} range, tt, core extracted")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
@@ -46,7 +49,7 @@ def plot_psrr(folder, which, out):
     axes.semilogx(data["frequency"], psrr)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title(f"Supply rejection, {which} range, tt, schematic")
+    axes.set_title(f"Supply rejection, {which} range, tt, core extracted")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
@@ -59,7 +62,7 @@ def plot_load_step(folder, which, out):
     axes.plot(data["time"] * 1e6, data["vout"] * 1e3)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (mV)")
-    axes.set_title(f"Load step, {which} range, tt, schematic")
+    axes.set_title(f"Load step, {which} range, tt, core extracted")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)

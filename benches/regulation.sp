@@ -11,14 +11,20 @@ vref vr 0 0.4
 rref vr vref 10k
 ibias 0 ibias 1u
 ribias ibias 0 100meg
-vrange vrg 0 {vdd}
 rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* One dc sweep over both ranges, so that every point starts from the last one and the sleep
+* range needs no operating point from scratch (at ss and 0 C some mismatch samples found none
+* there): step 0 to 19 is the active range from 10 mA down to 0.5 mA, step 20 to 30 takes
+* RANGE down to 0 V at 0.5 mA, and step 30 to 52 is the sleep range from 1 mA down to 10 uA.
+vstep step 0 dc 0
+bset load_set 0 v = v(step) < 19.5 ? 10e-3 - 0.5e-3 * v(step) : (v(step) < 29.5 ? 0.5e-3 : 1e-3 - 45e-6 * (v(step) - 30))
+bpin vrg 0 v = v(step) < 20.5 ? {vdd} : (v(step) < 29.5 ? {vdd} * (30 - v(step)) / 10 : 0)
+
+* load current, set by load_set in volts; it folds back below about 0.1 V so that Newton's
 * method cannot pull VOUT below ground while it searches for the operating point
-vload load_set 0 dc 10m
 bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
@@ -26,31 +32,22 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* active range, 0.5 to 10 mA
-dc vload 0.5m 10m 0.5m
-wrdata regulation_active.dat vout
-let active_min = vecmin(v(vout))
-let active_max = vecmax(v(vout))
-set amin = "$&active_min"
-set amax = "$&active_max"
-
-* sleep range, 1 mA down to 10 uA; one mismatch sample at ss found no operating point from
-* scratch at 10 uA but finds the normal one at 1 mA
-alter vrange dc=0
-dc vload 1m 10u -45u
-wrdata regulation_sleep.dat vout
-let vout_min_v = vecmin(v(vout))
-let vout_max_v = vecmax(v(vout))
-echo "vout_sleep_min_v = $&vout_min_v"
-echo "vout_sleep_max_v = $&vout_max_v"
-echo "vout_active_min_v = $amin"
-echo "vout_active_max_v = $amax"
-if $amin < vout_min_v
-  let vout_min_v = $amin
-end
-if $amax > vout_max_v
-  let vout_max_v = $amax
-end
+dc vstep 0 52 1
+let load = v(load_set)
+let pin = v(range)
+wrdata regulation.dat load pin vout
+let active = v(vout)[0,19]
+let sleep = v(vout)[30,52]
+let vout_active_min_v = vecmin(active)
+let vout_active_max_v = vecmax(active)
+let vout_sleep_min_v = vecmin(sleep)
+let vout_sleep_max_v = vecmax(sleep)
+echo "vout_sleep_min_v = $&vout_sleep_min_v"
+echo "vout_sleep_max_v = $&vout_sleep_max_v"
+echo "vout_active_min_v = $&vout_active_min_v"
+echo "vout_active_max_v = $&vout_active_max_v"
+let vout_min_v = min(vout_active_min_v, vout_sleep_min_v)
+let vout_max_v = max(vout_active_max_v, vout_sleep_max_v)
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
 .endc

@@ -10,40 +10,37 @@ vref vr 0 0.4
 rref vr vref 10k
 ibias 0 ibias 1u
 ribias ibias 0 100meg
-vrange vrg 0 {vdd}
 rrange vrg range 1k
 
 xdut vin vout 0 vref ibias range abidingrail
 xcload vout 0 cap_cmim w=182.6u l=182.6u
-* load current, set by vload in volts; it folds back below about 0.1 V so that Newton's
+* One dc sweep over both ranges, so that every point starts from the last one and the sleep
+* range needs no operating point from scratch (at ss and 0 C some mismatch samples found none
+* there): step 0 to 19 is the active range from 10 mA down to 0.5 mA, step 20 to 30 takes
+* RANGE down to 0 V at 0.5 mA, and step 30 to 52 is the sleep range from 1 mA down to 10 uA.
+vstep step 0 dc 0
+bset load_set 0 v = v(step) < 19.5 ? 10e-3 - 0.5e-3 * v(step) : (v(step) < 29.5 ? 0.5e-3 : 1e-3 - 45e-6 * (v(step) - 30))
+bpin vrg 0 v = v(step) < 20.5 ? {vdd} : (v(step) < 29.5 ? {vdd} * (30 - v(step)) / 10 : 0)
+
+* load current, set by load_set in volts; it folds back below about 0.1 V so that Newton's
 * method cannot pull VOUT below ground while it searches for the operating point
-vload load_set 0 dc 10m
 bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
 .control
-dc vload 0.5m 10m 0.5m
+dc vstep 0 52 1
 let shift = v(vin) - v(xdut.well)
-let active_min = vecmin(shift)
-let active_max = vecmax(shift)
-set amin = "$&active_min"
-set amax = "$&active_max"
-
-* sleep range from 1 mA down, as in the regulation bench
-alter vrange dc=0
-dc vload 1m 10u -45u
-let shift = v(vin) - v(xdut.well)
-let shift_min_v = vecmin(shift)
-let shift_max_v = vecmax(shift)
-echo "shift_sleep_min_v = $&shift_min_v"
-echo "shift_sleep_max_v = $&shift_max_v"
-echo "shift_active_min_v = $amin"
-echo "shift_active_max_v = $amax"
-if $amin < shift_min_v
-  let shift_min_v = $amin
-end
-if $amax > shift_max_v
-  let shift_max_v = $amax
-end
+let active = shift[0,19]
+let sleep = shift[30,52]
+let shift_active_min_v = vecmin(active)
+let shift_active_max_v = vecmax(active)
+let shift_sleep_min_v = vecmin(sleep)
+let shift_sleep_max_v = vecmax(sleep)
+echo "shift_sleep_min_v = $&shift_sleep_min_v"
+echo "shift_sleep_max_v = $&shift_sleep_max_v"
+echo "shift_active_min_v = $&shift_active_min_v"
+echo "shift_active_max_v = $&shift_active_max_v"
+let shift_min_v = min(shift_active_min_v, shift_sleep_min_v)
+let shift_max_v = max(shift_active_max_v, shift_sleep_max_v)
 echo "shift_min_v = $&shift_min_v"
 echo "shift_max_v = $&shift_max_v"
 .endc

@@ -33,7 +33,7 @@ The first whole circuit on transistors was then reviewed from its netlists, benc
      - A ground-referenced r_ff gate made K far too high at the slow corner and too low at the fast one.
      - blocker
      - The replica current feeds a PMOS diode hung from a copy of VP, whose gate drives r_ff in the R1 leg.
-     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within @K_WORST@ of the optimum everywhere (@K_CORNERS@).
+     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within 6.3 % of the optimum everywhere (worst 4.2 % at tt, 6.3 % at ss and 0 C, 5.7 % at ff and 85 C, where K was about half the optimum before C2).
    * - 5
      - The FB node's pole (222 kOhm against 80 to 340 fF) sat at 2 to 9 MHz, near the crossover.
      - major
@@ -43,7 +43,7 @@ The first whole circuit on transistors was then reviewed from its netlists, benc
      - VQ's output impedance added to R1 and took 13 to 35% off K at 100 kHz.
      - major
      - VQ is driven by a follower whose output impedance is under 5% of the R1 leg at 100 kHz.
-     - ``ff_gain`` run at tt, ss and ff: K at 100 kHz is within @K_SPREAD@ of K at 1 kHz at every load, supply end and corner.
+     - ``ff_gain`` run at tt, ss and ff: K at 100 kHz is within 4.7 % (worst in sleep at 1 mA and 1.32 V, ss) of K at 1 kHz at every load, supply end and corner.
    * - 7
      - At ff and 85 C the pass device leaked about 20 uA with its gate at VIN, more than the 10 uA minimum load can absorb.
      - blocker
@@ -63,32 +63,32 @@ The first whole circuit on transistors was then reviewed from its netlists, benc
      - At ss, 0 C, 1.15 V and 10 mA EAOUT sat at 0.133 V, both devices of the cascoded sink were in triode, the amplifier's gain fell to 20 dB and PSRR at 10 Hz to 13.6 dB.
      - blocker
      - An sg13_lv_nmos follower (40/0.5 um, deep in weak inversion) lifts EAOUT by one VGS ahead of the PMOS follower. Its shift falls with the corner and the temperature, so the window's top stays under the PMOS cascode's headroom at ff. The window's hand budget is in the gate buffer's netlist.
-     - ``ea_window`` run: @EA_WINDOW@; ``psrr_10hz`` @PSRR10@.
+     - ``ea_window`` run: the gain at 10 Hz and 10 mA is 61.3, 60.5 and 62.4 dB at tt, ss and ff and at least 53.4 dB at the other loads, with EAOUT from 0.355 V (ss, 10 mA) to 1.10 V (ff, 10 uA in sleep); the crossed corners in doc/corner_crossings.md hold too; ``psrr_10hz`` 58.9 dB at ss, 61.4 dB at tt and 65.3 dB at ff.
    * - C2
      - At ff K was 2.95 to 3.17 at 1 kHz and 3.56 to 3.86 at 100 kHz against an optimum near 6, because the clamps' output devices leaked about 1 uS into VM. At ss K was 6.2 against 7.4.
      - blocker
      - Clamps that subtract half their tail before a PMOS output mirror, so they add no conductance below their threshold; r_T, a triode PMOS on a fixed eighth of IBIAS, so that K follows the optimum over temperature; seven R2 units.
-     - ``ff_gain`` at every corner and both supply ends (see entries 4 and 6); ``psrr_100khz`` @PSRR100@.
+     - ``ff_gain`` at every corner and both supply ends (see entries 4 and 6); ``psrr_100khz`` 40.2 dB at ss, 41.4 dB at tt and 42.0 dB at ff.
    * - C3
      - 11 to 13 of the 90 mismatch samples of regulation and well_level found no operating point.
      - major
      - C1 mended, and the load is a current that folds back below 0.1 V, so Newton's method cannot take VOUT below ground. The failing samples had settled at the normal state as transient start-ups with their own seeds, so they were solver failures.
-     - ``vout_low``, ``vout_high``, ``well_shift_low``, ``well_shift_high``: @MISMATCH@.
+     - ``vout_low``, ``vout_high``, ``well_shift_low``, ``well_shift_high``: every sample at tt and ff and 28 of 30 at ss are measured, and the 3-sigma output spans 0.8886 to 0.9090 V; samples 6 and 28 at ss find no dc operating point where the sweep changes range, and settle at 0.896 to 0.898 V as transient start-ups with their own seeds, so the rows stay pending with three attempts (doc/failures.md).
    * - C4
      - The well shift's 3-sigma low was 0.168 V at ff and 85 C. The servo's NMOS mirror ran at 10 nA with its drains 0.5 V apart when hot, a 47 % gain error, and its devices were small.
      - major
      - A servo with a 16/4 um pair a side, every branch at 62.5 nA, a long NMOS mirror, and R_a and R_b 1 um wide; the pairs and resistor units are matched in the layout.
-     - ``well_shift_low`` and ``well_shift_high``: @WELLSHIFT@.
+     - ``well_shift_low`` and ``well_shift_high``: means of 0.198 to 0.200 V at every corner with a sigma of 1.7 to 1.8 mV, and a 3-sigma span of 0.1931 to 0.2054 V over the samples that converge.
    * - C5
      - Load steps in the sleep range and the range change under 1 mA move VOUT by 100 to 160 mV.
      - minor here
      - Recorded; the range change is a stretch row.
-     - ``load_step_sleep`` and ``range_change`` runs at every corner: @C5@.
+     - ``load_step_sleep`` and ``range_change`` runs at every corner: load_step_sleep moves VOUT by 159.7, 140.3 and 138.9 mV at tt, ss and ff and settles within 1.7, 1.8 and 1.5 us; range_change moves it by 124.8, 113.4 and 143.9 mV.
    * - C6
      - The well's drop during start-up was 0.294 V at tt against 0.3 V.
      - minor
      - Each clamp's output limited to about 1/4 uA, and 2 pF from VIN to WELL, which holds the well while the weak pull-up is below its threshold.
-     - ``startup_well``: @STARTUP@.
+     - ``startup_well``: 0.239 V at tt, 0.229 V at ss and 0.116 V at ff.
    * - C7
      - The AC benches printed no dc check, so a failed operating point could give a plausible but wrong figure.
      - minor
@@ -98,4 +98,4 @@ The first whole circuit on transistors was then reviewed from its netlists, benc
      - With 30 mV of ripple at 100 kHz the clamps do not hold the well.
      - note
      - Stated as the ripple amplitude limit; 10 mV is the specification's.
-     - ``ripple`` also runs 30 mV: @C8@.
+     - ``ripple`` also runs 30 mV: the well falls 0.343, 0.344 and 0.302 V below the source at tt, ss and ff with 30 mV, against 0.254, 0.259 and 0.246 V with 10 mV.

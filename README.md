@@ -17,41 +17,66 @@ AbidingRail is a capacitor-less LDO regulator for IHP SG13G2. It turns a noisy 1
 
 ## Results
 
-The table gives the worst figure over the three corners (tt at 1.20 V and 27 C, ss at 1.15 V and 0 C, ff at 1.32 V and 85 C) from `signoff run signoff/abidingrail.toml`, simulated from the schematic with the kit's models, estimated wire loads and the pass device's well junction. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The mismatch rows are judged with 30 fixed-seed samples at each corner.
+The tables give the worst figure over the three corners (tt at 1.20 V and 27 C, ss at 1.15 V and 0 C, ff at 1.32 V and 85 C). The figures in the column "core extracted" come from `signoff run signoff/abidingrail.toml`, with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, with the kit's models, estimated wire loads between blocks and the pass device's well junction. The column "schematic" comes from the same benches with every block from its schematic (`make compare`, which runs `signoff sim --schematic`). signoff labels every row "on the schematic" while any block is undrawn. The mismatch rows are judged with 30 fixed-seed samples at each corner, and the behavioural model does not exist yet.
+
+Rows that count with the core extracted, and the loop rows of the drawn blocks:
+
+| row | limit | schematic | core extracted | status |
+| --- | --- | --- | --- | --- |
+| PSRR at 10 Hz, active, 10 mA | at least 46 dB | 58.9 dB at ss (61.4 tt, 65.3 ff) | 58.9 dB at ss (61.4 tt, 65.3 ff) | met |
+| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 41.5 dB at ss (42.6 tt, 43.2 ff) | 40.2 dB at ss (41.4 tt, 42.0 ff) | met |
+| PSRR at 1 MHz, active, 10 mA (stretch) | at least 20 dB | 7.3 dB at ss | 5.8 dB at ss | missed |
+| PSRR at 10 kHz, sleep, 1 mA | at least 30 dB | 47.4 dB at tt | 47.0 dB at tt | met |
+| regulation loop phase margin, active | at least 45 deg | 66.5 deg at ff | 67.4 deg at ff | met |
+| regulation loop phase margin, sleep | at least 45 deg | 64.8 deg at tt | 66.2 deg at tt | met |
+| feed-forward amplifier loop phase margin | at least 45 deg | 52.9 deg at tt (56.1 ss, 60.1 ff) | 49.4 deg at tt (52.3 ss, 57.1 ff) | met |
+| level shift loops' phase margin | at least 45 deg | 58.0 deg at ff (60.1 tt, 60.6 ss) | 57.0 deg at ff (59.4 tt, 61.2 ss) | met |
+
+The other rows, with the core extracted:
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
-| PSRR at 10 Hz, active, 10 mA | at least 46 dB | 13.6 dB (58.6 at tt) | ss | missed |
-| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 30.1 dB (46.1 at tt) | ss | missed |
-| PSRR at 1 MHz, active, 10 mA (stretch) | at least 20 dB | 8.2 dB | ss | missed |
-| PSRR at 10 kHz, sleep, 1 mA | at least 30 dB | 30.3 dB | ff | met |
-| well below source under 10 mV ripple at 100 kHz | at most 0.3 V | 0.251 V | ss | met |
-| feed-forward output below its supply under ripple | at least 0.1 V | 0.145 V | tt | met |
-| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.168 to 0.218 V over the runs that converge | ff (low), ss (high) | missed low; some runs find no operating point |
-| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8834 to 0.9086 V over the runs that converge | ss (low), ff (high) | open, 11 runs at ss find no operating point |
-| load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 38.8 mV | ff | met |
-| settling within 1 % after the edge | at most 2 us | 0.085 us | ss | met |
-| regulation loop phase margin, active | at least 45 deg | 69.3 deg | ff | met |
-| regulation loop phase margin, sleep | at least 45 deg | 69.2 deg | tt | met |
-| feed-forward amplifier loop phase margin | at least 45 deg | 49.4 deg | ff | met |
-| level shift loops' phase margin | at least 45 deg | 54.1 deg | ss | met |
-| output error after start-up | at most 4 % | 0.16 % | ss | met |
-| well below source during start-up | at most 0.3 V | 0.294 V | tt | met |
-| quiescent current, active (tt) | at most 120 uA | 86.6 uA | tt | met |
-| quiescent current, sleep (tt) | at most 12 uA | 8.25 uA | tt | met |
-| range change under 1 mA (stretch) | at most 20 mV | 182 mV | ff | missed |
+| well below source under 10 mV ripple at 100 kHz | at most 0.3 V | 0.259 V | ss | met |
+| feed-forward output below its supply under ripple | at least 0.1 V | 0.135 V | ss | met |
+| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.1931 to 0.2054 V over the samples that converge | ff (low), ss (high) | open: 2 of 30 samples at ss find no dc operating point |
+| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8886 to 0.9090 V over the samples that converge | ff | open: the same 2 samples |
+| load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 41.8 mV | ff | met |
+| settling within 1 % after the edge | at most 2 us | 0.079 us | ss | met |
+| output error after start-up | at most 4 % | 0.076 % | ss | met |
+| well below source during start-up | at most 0.3 V | 0.239 V | tt | met |
+| quiescent current, active (tt) | at most 120 uA | 88.5 uA | tt | met |
+| quiescent current, sleep (tt) | at most 12 uA | 9.2 uA | tt | met |
+| range change under 1 mA (stretch) | at most 20 mV | 143.9 mV | ff | missed |
 | whole circuit, settled output error, tt | at most 4 % | 0.30 % | tt | met |
-| whole circuit, settled output error, every corner | at most 4 % | 0.82 % | ss | met |
+| whole circuit, settled output error, every corner | at most 4 % | 0.35 % | ss | met |
 | model against transistors, PSRR at 100 kHz | at most 3 dB | | | not built |
 
-The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. The recorded runs with no locked row gave, at tt: K = WELL/VIN of 5.4, 5.5 and 6.0 at 0.5, 1 and 10 mA against an optimum of 6.4, 6.5 and 6.9 (ff_gain, equal within 2% at 1 kHz and 100 kHz), 26.8 dB at 100 kHz and 24.8 dB in sleep at 10 kHz with the well on VP (psrr_no_ff), and a divider ratio of 0.444 that falls to 0.378 at 5 MHz with 6.4 degrees of lead (divider_ac). Every open item, with its figure and reason, is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
+The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. The two mismatch samples at ss that find no dc operating point settle at 0.896 to 0.898 V as transient start-ups with their own seeds, so the four mismatch rows stay open as solver failures, with their attempts in doc/failures.md. The recorded runs with no locked row, each with the core extracted (`make corners`), gave the following. K = WELL/VIN lies within 4.2 %, 6.3 % and 5.7 % of the pass device's optimum at tt, ss and ff over 0.5 to 10 mA at both supply ends and at 1 mA in sleep, and K at 100 kHz lies within 4.7 % of K at 1 kHz (ff_gain). The error amplifier keeps 60.5 to 62.4 dB at 10 Hz and 10 mA and at least 53.4 dB at the other loads, with EAOUT from 0.355 to 1.10 V (ea_window). A load step between 10 uA and 1 mA in sleep moves VOUT by 138.9 to 159.7 mV and settles within 1.5 to 1.8 us (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.344 V below the source (ripple), so 10 mV is the ripple the datasheet will allow. The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
 
 ## How it works
 
-The error amplifier drives the pass gate through a PMOS source follower, so the gate is referenced to ground and supply ripple reaches the output at low frequency unless the loop removes it. At 10 Hz the rejection is close to the feedback factor (4/9) times the amplifier's gain, which is why the amplifier has low-voltage cascodes on both output branches (about 60 dB at tt). Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_ff) into the well, and a slow gm-C servo (corner near 30 Hz) holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does.
+The error amplifier drives the pass gate through the gate buffer, an NMOS source follower that lifts EAOUT by one VGS followed by a PMOS source follower, so the gate is referenced to ground and supply ripple reaches the output at low frequency unless the loop removes it. At 10 Hz the rejection is close to the feedback factor (4/9) times the amplifier's gain, which is why the amplifier has low-voltage cascodes on both output branches (about 60 dB at every corner). The NMOS shift keeps EAOUT inside the cascodes' window: at ss and 10 mA the pass gate sits near 0.58 V, and without it EAOUT would have to fall to 0.13 V. The shift is a 40/0.5 um device deep in weak inversion, whose threshold falls from ss and 0 C to ff and 85 C, so it shifts by 0.22 V where EAOUT needs lifting and by 0.13 V where the window's top is close.
+
+Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_T + r_ff || R_par) into the well, and a slow gm-C servo holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does, and r_T, a triode PMOS on a fixed current, rises with temperature so that K falls from ss and 0 C to ff and 85 C as the optimum does. Clamps hold the well between VIN - 0.28 V and VIN - 0.12 V, and add no conductance to the gain network inside that window.
 
 The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts at VP.
 
+
+## Layout
+
+Three blocks are drawn, each by a short script in layout/ that places the kit's PCells one at a time through the klayout module and draws the wiring with the same module. The wiring uses the klayout module rather than gdstk, so that one library writes the whole GDS and the PCells need no conversion between libraries.
+
+| block | size | matching |
+| --- | --- | --- |
+| pass_device | 37.65 x 88.27 um | fingers with the sense replica among them and dummies at the ends, the bleeder dummy in the same n-well, a ring of well taps on WELL |
+| ff_amp | 139.70 x 121.27 um | input pair in common centroid, the twelve gain-network units interleaved, r_T and r_ff in VQ's well beside them |
+| level_shift | 208.42 x 221.85 um | R_a and R_b interleaved between dummy strips, the servo pair and the VP amplifier's pair in common centroid, the 20 pF integrator as three MIM units |
+
+![pass device](doc/pass_device.png) ![ff_amp](doc/ff_amp.png) ![level shift](doc/level_shift.png)
+
+`make layout` fails on any DRC error or LVS mismatch. The extracted netlists come from `signoff extract` (Magic), and layout/fingers.py then makes them fit to simulate in three ways, each tested in tests/test_fingers.py. Parallel fingers on the same four nets become one device with ng, with their junction areas summed. The rppd strips of a resistor become sections of one 393.5 um unit, as in the schematic, with the capacitance of the dropped joints split between the section's ends, because ff_amp's 125 joints left the operating point at ss and 0 C without a solution. Couplings under 0.1 fF go to VSS at both ends, which made the well_level bench fifteen times faster (161 s to 11 s at tt) with its results unchanged to a microvolt. In signoff/abidingrail.toml the three blocks have their `layout` and `extracted` keys, so every bench simulates them from these netlists, and each has a configuration of its own (signoff/pass_device.toml, signoff/ff_amp.toml, signoff/level_shift.toml).
+
+Extraction gives no well diode, so the top level keeps the kit's ddnwpsub at the drawn n-well's size (37.15 x 86.27 um), about 225 fF at 1.0 V reverse at tt. The extracted WELL net carries 131 fF of wiring, of which 7 fF goes to the substrate, and the diode is used beside it. The nets between blocks keep an estimated 20 fF each (50 fF on the bias lines) for the top-level wiring, which is not drawn yet.
 
 ## Using it
 
@@ -69,11 +94,15 @@ make test
 | `make tables` | sweeps sg13_lv NMOS and PMOS in ngspice at tt, ss and ff and writes gm/ID, gm/gds and gmb/gm tables to build/tables |
 | `make sizes` | sizes the main devices from those tables and writes spice/sizes.spice (committed, generated) |
 | `make sim RANGE=active\|sleep` | load regulation, PSRR from 10 Hz to 10 MHz and the load step at tt, with plots in build/plots |
-| `make corners` | `signoff run` of every bench at the three corners, with the fixed-seed mismatch runs |
-| `make runs` | the recorded runs with no locked row: ff_gain, divider_ac and psrr_no_ff at tt |
-| `make layout`, `make model`, `make datasheet` | not built yet; each stops with an error and stands in signoff/pending |
+| `make layout` | draws pass_device, ff_amp and level_shift (GDS in build/layout), runs the kit's KLayout DRC on one thread and its LVS on each, extracts each with `signoff extract`, joins the extracted devices (below) and simulates each block's bench from its extracted netlist at tt |
+| `make layout-png` | the small layout pictures in doc/ |
+| `make corners` | `signoff run` of every bench at the three corners, with the fixed-seed mismatch runs, then ff_gain, ea_window, load_step_sleep and range_change at every corner |
+| `make runs` | the recorded runs with no locked row at tt: ff_gain, divider_ac, psrr_no_ff and ea_window |
+| `make compare` | psrr and loop_gain at every corner from the schematic and with the core extracted, for the table above |
+| `make crossings` | each block's shortest bench at the crossed corners (doc/corner_crossings.md), outside CI |
+| `make model`, `make datasheet` | not built yet; each stops with an error and stands in signoff/pending |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/abidingrail.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints. Python packages (numpy, pytest, matplotlib) go into build/venv by `make setup`.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/abidingrail.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints. Python packages (numpy, pytest, matplotlib) go into build/venv by `make setup`, and the layout scripts run in the Python that has the kit's klayout module (`PYTHON_EXE`, /opt/eda/bin/python by default).
 
 ## Layout of the repository
 
@@ -83,5 +112,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, togeth
 | benches/ | plain ngspice decks, one for each figure group |
 | abidingrail/ | the Python tables, sizing, measurements (PSRR, phase margin, settling), post scripts and plots |
 | tests/ | pytest tests of the measurements and the sizing, with RC decks in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked copy of the limits and the pending list |
-| doc/ | the design review table and the design failures |
+| signoff/ | the sign-off configurations (the whole regulator and each drawn block), the locked copies of the limits and the pending list |
+| layout/ | one drawing script per drawn block, their shared row and PCell helpers, the CDL writer for LVS and the join of extracted devices |
+| runs/ | the configuration of the crossed corners, run outside CI |
+| doc/ | the design review table, the design failures, the crossed-corner figures and the layout pictures |

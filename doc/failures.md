@@ -98,6 +98,14 @@ Three faults came up while the level shift was drawn, found by the kit's KLayout
 
 With an ideal current source as the load, Newton's method could take VOUT below ground while searching for the operating point, and the ripple bench at ff and the ff_gain run at tt found none. Each bench now loads VOUT through a behavioural source whose current folds back below about 0.1 V (i = I_load tanh(VOUT / 50 mV)), which is within 1e-6 of the set current at 0.9 V. Every bench then converged at every corner, and the benches that had converged before gave the same figures (range_change 113 to 144 mV over the corners before and after, signoff sim).
 
+## Slow benches with the core extracted
+
+With all three blocks extracted, one mismatch sample of well_level took 130 to 190 s against 14 s from the schematic, and a whole sign-off run would have taken well over an hour. The iteration count was the same (10726 against 10251, well_level at tt), but each factorisation of the matrix took about a hundred times longer, because Magic gives hundreds of sub-femtofarad couplings between ff_amp's and the level shift's nets (1573 and 1066 coupling capacitors, 1337 and 816 of them under 0.1 fF). Couplings under 0.1 fF now go to VSS at both ends and parallel capacitors are summed (layout/fingers.py). The same sample takes 11 s and gives the same well shift to 1 uV, and ff_amp's margin at tt moved from 51.29 to 51.12 degrees (ff_loop, extracted). The sign-off run of signoff/abidingrail.toml then took 9.5 minutes on 8 cores.
+
+## A mismatch sample with no operating point at 10 uA
+
+Sample 21 at ss and 0 C found no operating point at the first point of the sleep sweep, 10 uA, in both regulation and well_level (ngspice named the well diode), while its active sweep converged. The sleep sweeps now run from 1 mA down to 10 uA, and the same sample finds VOUT = 0.8999 to 0.9004 V and a well shift of 0.197 to 0.198 V, the normal state, so it was a failure of the solver and not a second state of the circuit.
+
 # Attempts on rows of the specification
 
 Each figure names its bench and corner. A row is missed where its last attempt says so.
@@ -134,3 +142,13 @@ At 1 MHz the loop's gain is about one and ff_amp's own gain has fallen, so the r
 3. Active pull-up leg cut with the active follower fingers: 113 to 144 mV over the corners (range_change, signoff sim, core extracted).
 
 The output moves because the error amplifier's and the buffer's operating points move with their currents while VBNA ramps, faster than the loop follows in sleep. Holding the error amplifier's output through the change (a sample-and-hold on EAOUT during the ramp) is the next step and is not built.
+
+## vout_low, vout_high, well_shift_low and well_shift_high: every mismatch sample measured, missed
+
+The figures themselves hold with a wide margin. The rows stay open because a few mismatch samples at ss and 0 C give no value.
+
+1. Load as a current that folds back below 0.1 V, with the first blocks extracted: every sample converged on the schematic, but with ff_amp and the level shift extracted sample 21 at ss found no operating point at 10 uA in sleep (signoff run, 88 of 90 regulation and well_level runs measured).
+2. Sleep sweeps from 1 mA down to 10 uA: sample 21 then converged, and sample 16 failed at 1 mA instead (signoff run).
+3. One dc sweep over both ranges, which moves RANGE from the supply to 0 V at 0.5 mA between them, so that the sleep range starts from the active range's solution: samples 6 and 28 at ss fail where RANGE crosses the bias block's logic threshold (signoff sim, 28 of 30 at ss); a 60-step ramp of RANGE did not help sample 6. As transient start-ups from VIN = 0 with their own seeds (300 us, both ranges) the two samples settle at 0.896 to 0.898 V with EAOUT at 0.36 V (active) and 0.48 V (sleep), so the circuit has no second state there.
+
+Over the runs that converge the 3-sigma bounds are 0.8886 to 0.9090 V for the output and 0.1931 to 0.2054 V for the well shift, over the three corners.
