@@ -100,11 +100,11 @@ With an ideal current source as the load, Newton's method could take VOUT below 
 
 ## Slow benches with the core extracted
 
-With all three blocks extracted, one mismatch sample of well_level took 130 to 190 s against 14 s from the schematic, and a whole sign-off run would have taken well over an hour. The iteration count was the same (10726 against 10251, well_level at tt), but each factorisation of the matrix took about a hundred times longer, because Magic gives hundreds of sub-femtofarad couplings between ff_amp's and the level shift's nets (1573 and 1066 coupling capacitors, 1337 and 816 of them under 0.1 fF). Couplings under 0.1 fF now go to VSS at both ends and parallel capacitors are summed (layout/fingers.py). The same sample takes 11 s and gives the same well shift to 1 uV, and ff_amp's margin at tt moved from 51.29 to 51.12 degrees (ff_loop, extracted). The sign-off run of signoff/abidingrail.toml then took 9.5 minutes on 8 cores.
+With all three blocks extracted, each mismatch sample of well_level took 130 to 190 s in a sign-off run, and the whole run would have taken well over an hour. Without mismatch at tt the bench took 161 s against 10 s from the schematic with the same iteration count (10726 against 10251), but each factorisation of the matrix took about a hundred times longer, because Magic gives hundreds of sub-femtofarad couplings between ff_amp's and the level shift's nets (1573 and 1066 coupling capacitors, 1337 and 816 of them under 0.1 fF). Couplings under 0.1 fF now go to VSS at both ends and parallel capacitors are summed (layout/fingers.py). The same bench then takes 11 s and gives the same well shift to 1 uV, and ff_amp's margin at tt moved from 51.29 to 51.12 degrees (ff_loop, extracted). The sign-off run of signoff/abidingrail.toml then took 10 to 12 minutes on 8 cores.
 
 ## A mismatch sample with no operating point at 10 uA
 
-Sample 21 at ss and 0 C found no operating point at the first point of the sleep sweep, 10 uA, in both regulation and well_level (ngspice named the well diode), while its active sweep converged. The sleep sweeps now run from 1 mA down to 10 uA, and the same sample finds VOUT = 0.8999 to 0.9004 V and a well shift of 0.197 to 0.198 V, the normal state, so it was a failure of the solver and not a second state of the circuit.
+Sample 21 at ss and 0 C found no operating point at the first point of the sleep sweep, 10 uA, in both regulation and well_level (ngspice named the well diode), while its active sweep converged. The sleep sweeps now run from 1 mA down to 10 uA, and the same sample finds VOUT = 0.8999 to 0.9004 V and a well shift of 0.197 to 0.198 V, the normal state, so it was a failure of the solver and not a second state of the circuit. Sample 16 then failed at 1 mA instead, and both ranges now run in one dc sweep (see the attempts on the mismatch rows below).
 
 # Attempts on rows of the specification
 
