@@ -34,8 +34,8 @@ xwell WELL VSS ddnwpsub w=37.15u l=86.27u
 
 * estimated wire loads, ideal because they stand for wiring, not for devices
 * The drawn blocks' own wiring is extracted from their layouts. Each net between blocks keeps
-* 20 fF for a 200 um Metal2 run to the next block (about 0.1 fF/um with its edges), and the
-* bias lines, which reach every block, 50 fF.
+* 20 fF for a 200 um Metal2 run to the next block (about 0.1 fF/um with its edges), EAOUT
+* keeps the 30 fF it was first given, and the bias lines, which reach every block, 50 fF.
 cw_gate  GATE  VSS 20f
 cw_well  WELL  VSS 20f
 cw_leak  LEAK  VSS 20f

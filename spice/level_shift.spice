@@ -49,7 +49,7 @@ xsnb SNB SNB VSS VSS sg13_lv_nmos w=1u l=32u ng=2 ; long narrow fingers, drain v
 xsnc SGD SNB VSS VSS sg13_lv_nmos w=1u l=32u ng=2
 xsdr SGD SGD VIC VIC sg13_lv_pmos w=32u l=2u ng=8 ; as xspa, well on source
 xsdo VSS SGD VINT VINT sg13_lv_pmos w=0.5u l=32u ; matches xspo
-xcint1 VINT VSS cap_cmim w=38.5u l=115.5u ; 20 pF, servo loop crossover near 150 Hz
+xcint1 VINT VSS cap_cmim w=38.5u l=115.5u ; 20 pF in all three, servo loop crossover near 150 Hz
 xcint2 VINT VSS cap_cmim w=38.5u l=115.5u ; three units, as the kit's MIM is 5625 um2 at most
 xcint3 VINT VSS cap_cmim w=38.5u l=115.5u
 
