@@ -22,6 +22,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 5n 30u
-wrdata step.dat vout
+let load = v(load_set)
+wrdata step.dat vout load
 .endc
 .end

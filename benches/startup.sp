@@ -25,11 +25,23 @@ xdut_s vin_s vout_s 0 vref_s ibias_s range_s abidingrail
 xcload_s vout_s 0 cap_cmim w=182.6u l=182.6u
 rload_s vout_s 0 900
 
-.tran 20n 210u uic
-.meas tran vout_end_a avg v(vout_a) from=200u to=210u
-.meas tran vout_end_s avg v(vout_s) from=200u to=210u
-.meas tran drop_a max par('v(vin_a)-v(xdut_a.well)') from=0 to=210u
-.meas tran drop_s max par('v(vin_s)-v(xdut_s.well)') from=0 to=210u
-.meas tran vout_error_pct param='100*max(abs(vout_end_a-0.9), abs(vout_end_s-0.9))/0.9'
-.meas tran well_below_source_max_v param='max(drop_a, drop_s)'
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20n 210u uic
+meas tran vout_end_a avg v(vout_a) from=200u to=210u
+meas tran vout_end_s avg v(vout_s) from=200u to=210u
+let well_drop_a = v(vin_a) - v(xdut_a.well)
+let well_drop_s = v(vin_s) - v(xdut_s.well)
+meas tran drop_a max well_drop_a from=0 to=210u
+meas tran drop_s max well_drop_s from=0 to=210u
+let vout_error_pct = 100 * max(abs(vout_end_a - 0.9), abs(vout_end_s - 0.9)) / 0.9
+let well_below_source_max_v = max(drop_a, drop_s)
+echo "vout_error_pct = $&vout_error_pct"
+echo "well_below_source_max_v = $&well_below_source_max_v"
+let well_a = v(xdut_a.well)
+let well_s = v(xdut_s.well)
+wrdata startup.dat vin_a vout_a well_a vin_s vout_s well_s
+.endc
 .end
