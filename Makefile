@@ -60,7 +60,7 @@ sim: layout
 # the datasheet carries at every corner
 corners: layout
 	signoff run $(CONFIG)
-	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change --corner tt,slow,fast \
+	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change well_supply --corner tt,slow,fast \
 	  --samples 0 --out $(BUILD)/corners
 
 signoff: corners
@@ -141,8 +141,12 @@ compare: layout
 	signoff sim $(CONFIG) psrr psrr_sleep loop_gain ff_loop level_loop --corner tt,slow,fast --samples 0 -j 4 \
 	  --out $(BUILD)/compare/extracted
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# doc/datasheet.md and its plots, from the last make corners and make compare; it starts no run
+datasheet: setup
+	$(PYTHON) -m abidingrail.datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,2 @@
+* The cells of bench load_step
+* pass_device
