@@ -378,7 +378,7 @@ class Runs:
 def caption(runs, folder, bench, corners, extra=""):
     """Which run, bench, corners and netlist made a figure."""
     labels = sorted({netlist_label(extracted_blocks(run_folder(folder, bench, corner))) for corner in corners})
-    return f"{bench} at {', '.join(corners)}, {' and '.join(labels)}, from {runs.name(folder)}{extra}."
+    return f"Source: {bench} at {', '.join(corners)}, {' and '.join(labels)}, from {runs.name(folder)}{extra}."
 
 
 # Plots
@@ -539,6 +539,10 @@ def load_value(text):
     return int(match[1]) * scale[match[2]]
 
 
+def load_text(text):
+    return text.replace("u", " uA").replace("m", " mA")
+
+
 def plot_loop_gain(runs, out):
     loops = loop_gains(run_folder(runs.signoff, "loop_gain", "tt"))
     figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.2), sharex=True)
@@ -548,7 +552,7 @@ def plot_loop_gain(runs, out):
             raise DatasheetError(f"loop_gain at tt has no point in the {which} range")
         for _, load in points:
             frequency, gain, margin = loops[(which, load)]
-            label = f"{load.replace('u', ' uA').replace('m', ' mA')}, {margin.phase_deg:.0f} deg"
+            label = f"{load_text(load)}, {margin.phase_deg:.0f} deg"
             axes[0][column].semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
             axes[1][column].semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
         axes[0][column].set_title(which, fontsize=9)
@@ -731,7 +735,7 @@ pin takes from its source comes on top of it and is listed beside it. The limits
 
 {markdown_table(("range", "load", "quiescent current", "IBIAS"), table)}
 
-quiescent at tt, {netlist}, from {runs.name(runs.signoff)}."""
+Source: quiescent at tt, {netlist}, from {runs.name(runs.signoff)}."""
 
 
 def curves_section(runs, out, final, doc):
@@ -750,12 +754,13 @@ def curves_section(runs, out, final, doc):
     ]
     failed_text = (" " + "; ".join(failed).capitalize() + ".") if failed else ""
     margins = ", ".join(
-        f"{margin.phase_deg:.1f} deg at {which} {load}" for (which, load), (_, _, margin) in sorted(loops.items())
+        f"{margin.phase_deg:.1f} deg at {load_text(load)} {which}"
+        for (which, load), (_, _, margin) in sorted(loops.items(), key=lambda item: (item[0][0], load_value(item[0][1])))
     )
 
     def regulation_caption():
         corners = ", ".join(CORNERS)
-        return f"regulation at {corners} with VIN = 1.15 V, every mismatch sample, from {runs.name(runs.signoff)}"
+        return f"Source: regulation at {corners} with VIN = 1.15 V, every mismatch sample, from {runs.name(runs.signoff)}"
 
     return f"""## Typical curves
 
@@ -764,11 +769,13 @@ schematic.
 
 ![PSRR]({relative}/psrr.png)
 
-Extracted: {caption(runs, runs.extracted, 'psrr', CORNERS)} Schematic: {caption(runs, runs.schematic, 'psrr', CORNERS)}
-Sleep: {caption(runs, runs.extracted, 'psrr_sleep', CORNERS)} {caption(runs, runs.schematic, 'psrr_sleep', CORNERS)}
+{caption(runs, runs.extracted, 'psrr', CORNERS)}
+{caption(runs, runs.schematic, 'psrr', CORNERS)}
+{caption(runs, runs.extracted, 'psrr_sleep', CORNERS)}
+{caption(runs, runs.schematic, 'psrr_sleep', CORNERS)}
 
-Load regulation at VIN = 1.15 V. The line is the mean over the fixed-seed mismatch samples and the band
-spans their lowest and highest output.
+Load regulation at VIN = 1.15 V. The solid line is the mean over the fixed-seed mismatch samples and the
+dotted lines are their lowest and highest output.
 
 ![load regulation]({relative}/regulation.png)
 
@@ -824,7 +831,7 @@ def ff_gain_table(runs):
         supply = f"{int(match[1]) / 100:.2f} V"
         if set(table[point]) != set(CORNERS):
             raise DatasheetError(f"ff_gain point {point} is missing at {sorted(set(CORNERS) - set(table[point]))}")
-        rows.append((supply, match[2], match[3].replace("u", " uA").replace("m", " mA"),
+        rows.append((supply, match[2], load_text(match[3]),
                      *(table[point][corner] for corner in CORNERS)))
     worst_text = ", ".join(f"{number(worst_pct[corner], 2)} % at {corner}" for corner in CORNERS)
     return rows, worst_text
@@ -872,7 +879,7 @@ def recorded_section(runs, pending):
             raise DatasheetError(f"ea_window at {corner} prints no eaout_* figure")
         for point in sorted(points, key=lambda text: (text.split("_")[0], load_value(text.split("_")[1]))):
             which, load = point.split("_")
-            window_rows.append((corner, which, load.replace("u", " uA").replace("m", " mA"),
+            window_rows.append((corner, which, load_text(load),
                                 f"{number(figures[f'eaout_{point}_v'])} V",
                                 f"{number(figures[f'gain_{point}_db'])} dB"))
 
@@ -973,7 +980,7 @@ transistors on PSRR. Its error at 100 kHz is {', '.join(errors)}.
 
 {markdown_table(("corner", "PSRR at", "model", "transistors"), rows)}
 
-model at {', '.join(CORNERS)}, from the model bench in {bench}."""
+Source: model at {', '.join(CORNERS)}, from the model bench in {bench}."""
 
 
 def model_text(runs, pending):

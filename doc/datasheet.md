@@ -114,7 +114,7 @@ at most 12 uA in sleep, at the typical corner.
 | sleep | 0.1 mA | 8.68 uA | 1.0 uA |
 | sleep | 1 mA | 9.22 uA | 1.0 uA |
 
-quiescent at tt, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: quiescent at tt, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
 
 ## Typical curves
 
@@ -123,41 +123,43 @@ schematic.
 
 ![PSRR](datasheet/psrr.png)
 
-Extracted: psrr at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail). Schematic: psrr at tt, slow, fast, schematic, from `signoff sim` of loop_gain, psrr, psrr_sleep at tt, slow, fast (in build/compare/schematic).
-Sleep: psrr_sleep at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail). psrr_sleep at tt, slow, fast, schematic, from `signoff sim` of loop_gain, psrr, psrr_sleep at tt, slow, fast (in build/compare/schematic).
+Source: psrr at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: psrr at tt, slow, fast, schematic, from `signoff sim` of loop_gain, psrr, psrr_sleep at tt, slow, fast (in build/compare/schematic).
+Source: psrr_sleep at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: psrr_sleep at tt, slow, fast, schematic, from `signoff sim` of loop_gain, psrr, psrr_sleep at tt, slow, fast (in build/compare/schematic).
 
-Load regulation at VIN = 1.15 V. The line is the mean over the fixed-seed mismatch samples and the band
-spans their lowest and highest output.
+Load regulation at VIN = 1.15 V. The solid line is the mean over the fixed-seed mismatch samples and the
+dotted lines are their lowest and highest output.
 
 ![load regulation](datasheet/regulation.png)
 
-regulation at tt, slow, fast with VIN = 1.15 V, every mismatch sample, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail), core extracted. 2 of the samples at slow (seeds 6, 28) found no operating point and are not drawn.
+Source: regulation at tt, slow, fast with VIN = 1.15 V, every mismatch sample, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail), core extracted. 2 of the samples at slow (seeds 6, 28) found no operating point and are not drawn.
 
 Load step from 0.5 to 10 mA and back with 1 us edges, active range, into the 50 pF output capacitor.
 
 ![load step](datasheet/load_step.png)
 
-load_step at tt, core extracted, from `signoff sim` of load_step, startup at tt (in build/waves).
+Source: load_step at tt, core extracted, from `signoff sim` of load_step, startup at tt (in build/waves).
 
 Loop gain of the regulation loop at each range's loads, broken at FB by Tian's probe. The phase margins
-are 77.7 deg at active 10m, 76.2 deg at active 1m, 74.4 deg at active 500u, 78.4 deg at sleep 100u, 66.2 deg at sleep 10u, 80.0 deg at sleep 1m.
+are 74.4 deg at 500 uA active, 76.2 deg at 1 mA active, 77.7 deg at 10 mA active, 66.2 deg at 10 uA sleep, 78.4 deg at 100 uA sleep, 80.0 deg at 1 mA sleep.
 
 ![loop gain](datasheet/loop_gain.png)
 
-loop_gain at tt, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: loop_gain at tt, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
 
 Start-up from VIN = 0 with a 10 us supply ramp, one chip in each range, 0.9 kOhm load, no initial
 operating point.
 
 ![start-up](datasheet/startup.png)
 
-startup at tt, core extracted, from `signoff sim` of load_step, startup at tt (in build/waves).
+Source: startup at tt, core extracted, from `signoff sim` of load_step, startup at tt (in build/waves).
 
 Well level and output against the supply, active range at 10 mA. The shaded span is the operating supply.
 
 ![well level](datasheet/well_supply.png)
 
-well_supply at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
+Source: well_supply at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
 
 ## Recorded runs
 
@@ -181,7 +183,7 @@ The worst deviation from the optimum is 4.2 % at tt, 6.3 % at slow, 5.7 % at fas
 | 1.32 V | active | 10 mA | 6.87, 6.75 / 6.88 | 7.38, 7.23 / 7.41 | 6.11, 6.00 / 6.15 |
 | 1.32 V | sleep | 1 mA | 6.51, 6.28 / 6.56 | 7.00, 6.66 / 7.11 | 5.66, 5.45 / 5.76 |
 
-ff_gain at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
+Source: ff_gain at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
 
 ### Supply steps
 
@@ -197,7 +199,7 @@ A load step between 10 uA and 1 mA with 1 us edges, sleep range. Edge 1 rises an
 | slow | 118 mV | 1.75 us | 140 mV | 1.83 us |
 | fast | 106 mV | 1.11 us | 139 mV | 1.47 us |
 
-load_step_sleep at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
+Source: load_step_sleep at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
 
 ### Range changes
 
@@ -209,7 +211,7 @@ RANGE toggles from active to sleep and back under a 1 mA load.
 | slow | 0.900 V | 0.798 V | 1.01 V | 113 mV |
 | fast | 0.900 V | 0.777 V | 1.04 V | 144 mV |
 
-range_change at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: range_change at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
 
 ### Supply ripple of 10 and 30 mV
 
@@ -222,7 +224,7 @@ below the source.
 | slow | 0.259 V | 0.135 V | 0.207 mV | 0.344 V | 0.0963 V | 19.7 mV |
 | fast | 0.246 V | 0.146 V | 0.157 mV | 0.302 V | 0.0947 V | 2.50 mV |
 
-ripple at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
+Source: ripple at tt, slow, fast, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
 
 ### Error amplifier window
 
@@ -244,7 +246,7 @@ and heaviest load.
 | fast | sleep | 10 uA | 1.10 V | 53.4 dB |
 | fast | sleep | 1 mA | 0.929 V | 58.1 dB |
 
-ea_window at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
+Source: ea_window at tt, slow, fast, core extracted, from `signoff sim` of ea_window, ff_gain, load_step_sleep, well_supply at tt, slow, fast (in build/corners).
 
 ## Behavioural model
 
