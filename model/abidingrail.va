@@ -1,0 +1,199 @@
+// AbidingRail behavioural model: the regulation loop and the well feed-forward as equations
+`include "constants.vams"
+`include "disciplines.vams"
+
+module abidingrail_va(vin, vout, vss, vref, range);
+    inout vin, vout, vss, vref, range;
+    electrical vin, vout, vss, vref, range;
+
+    // inner nodes: feedback tap, amplifier output, Miller tap, pass gate, well, servo state,
+    // range state and the load current seen by the tracker
+    electrical fb, ea, cm, gate, well, vq, act, itrk;
+
+    // range switch
+    parameter real range_tau = 2e-6 from (0:inf);
+
+    // divider
+    parameter real r_top = 500e3 from (0:inf);
+    parameter real r_bottom = 400e3 from (0:inf);
+    parameter real c_ff = 0.2e-12 from [0:inf);
+    parameter real c_fb = 0.1e-12 from [0:inf);
+
+    // error amplifier, active (_a) and sleep (_s)
+    parameter real gm_ea_a = 100e-6 from (0:inf);
+    parameter real go_ea_a = 100e-9 from (0:inf);
+    parameter real gvin_ea_a = 0;
+    parameter real isrc_ea_a = 10e-6 from (0:inf);
+    parameter real isnk_ea_a = 10e-6 from (0:inf);
+    parameter real vos_ea_a = 0;
+    parameter real ea0_a = 0.5;
+    parameter real gm_ea_s = 10e-6 from (0:inf);
+    parameter real go_ea_s = 10e-9 from (0:inf);
+    parameter real gvin_ea_s = 0;
+    parameter real isrc_ea_s = 1e-6 from (0:inf);
+    parameter real isnk_ea_s = 1e-6 from (0:inf);
+    parameter real vos_ea_s = 0;
+    parameter real ea0_s = 0.5;
+    parameter real c_ea = 0.1e-12 from [0:inf);
+    parameter real c_m = 2.7e-12 from (0:inf);
+    parameter real r_m = 5e3 from (0:inf);
+
+    // gate buffer
+    parameter real gm_buf_a = 100e-6 from (0:inf);
+    parameter real go_buf_a = 100e-6 from (0:inf);
+    parameter real gvin_buf_a = 0;
+    parameter real ipull_buf_a = 20e-6 from (0:inf);
+    parameter real gate0_a = 0.7;
+    parameter real gm_buf_s = 10e-6 from (0:inf);
+    parameter real go_buf_s = 10e-6 from (0:inf);
+    parameter real gvin_buf_s = 0;
+    parameter real ipull_buf_s = 1e-6 from (0:inf);
+    parameter real gate0_s = 0.7;
+    parameter real c_ea_buf = 0.1e-12 from [0:inf);
+    parameter real c_gate = 0.1e-12 from [0:inf);
+
+    // operating point that the amplifiers' anchors refer to
+    parameter real vin0 = 1.2;
+
+    // pass device: EKV-like current with its body and drain terms
+    parameter real pass_is = 1e-3 from (0:inf);
+    parameter real pass_vt = 0.4;
+    parameter real pass_n = 1.3 from (0:inf);
+    parameter real pass_eta = 0.2 from [0:inf);
+    parameter real pass_vsat = 0.05 from (0:inf);
+    parameter real pass_lambda = 1 from [0:inf);
+    parameter real c_gs = 1e-12 from [0:inf);
+    parameter real c_gd = 0.5e-12 from [0:inf);
+    parameter real c_gb = 0.1e-12 from [0:inf);
+    parameter real c_sb = 1e-12 from [0:inf);
+    parameter real c_db = 1e-12 from [0:inf);
+
+    // the other loads on VOUT (bleeder, tracker reference)
+    parameter real iaux0 = 1e-6;
+    parameter real gaux = 0 from [0:inf);
+    parameter real vout0 = 0.9;
+
+    // feed-forward: K = k0 + k1 u + k2 u^2 with u = ln(I / 1 mA), in each range's load span
+    parameter real k0_a = 6.5;
+    parameter real k1_a = 0;
+    parameter real k2_a = 0;
+    parameter real imin_a = 0.5e-3 from (0:inf);
+    parameter real imax_a = 10e-3 from (0:inf);
+    parameter real k0_s = 6.5;
+    parameter real k1_s = 0;
+    parameter real k2_s = 0;
+    parameter real imin_s = 10e-6 from (0:inf);
+    parameter real imax_s = 1e-3 from (0:inf);
+    parameter real fk_a = 2e6 from (0:inf);
+    parameter real fk_s = 0.5e6 from (0:inf);
+    parameter real tau_trk = 1e-6 from (0:inf);
+
+    // well servo: integrator on the well's distance from its dc level
+    parameter real well_drop = 0.2;
+    parameter real fc_a = 150 from (0:inf);
+    parameter real fc_s = 150 from (0:inf);
+
+    // quiescent current of the blocks, from VIN
+    parameter real iq_a = 80e-6 from [0:inf);
+    parameter real iq_s = 8e-6 from [0:inf);
+
+    real a, vsg, vsd, vfwd, x, soft, ekv, drain, id;
+    real u, ea_drive, ea_out, limit, gate_drive;
+    real gm_ea, go_ea, gvin_ea, isrc, isnk, vos, ea0;
+    real gm_buf, go_buf, gvin_buf, ipull, gate0;
+    real iload, kgain, k_a, k_s, u_a, u_s, fk, wi, target, iq;
+
+    analog begin
+        // range: RANGE high selects the active set, and the bias lines follow with range_tau
+        I(act, vss) <+ V(act, vss) - 1 / (1 + limexp(-(V(range, vss) - 0.5 * V(vin, vss)) / 0.02));
+        I(act, vss) <+ range_tau * ddt(V(act, vss));
+        a = min(max(V(act, vss), 0), 1);
+
+        gm_ea = gm_ea_s + a * (gm_ea_a - gm_ea_s);
+        go_ea = go_ea_s + a * (go_ea_a - go_ea_s);
+        gvin_ea = gvin_ea_s + a * (gvin_ea_a - gvin_ea_s);
+        isrc = isrc_ea_s + a * (isrc_ea_a - isrc_ea_s);
+        isnk = isnk_ea_s + a * (isnk_ea_a - isnk_ea_s);
+        vos = vos_ea_s + a * (vos_ea_a - vos_ea_s);
+        ea0 = ea0_s + a * (ea0_a - ea0_s);
+        gm_buf = gm_buf_s + a * (gm_buf_a - gm_buf_s);
+        go_buf = go_buf_s + a * (go_buf_a - go_buf_s);
+        gvin_buf = gvin_buf_s + a * (gvin_buf_a - gvin_buf_s);
+        ipull = ipull_buf_s + a * (ipull_buf_a - ipull_buf_s);
+        gate0 = gate0_s + a * (gate0_a - gate0_s);
+        iq = iq_s + a * (iq_a - iq_s);
+
+        // divider
+        I(vout, fb) <+ V(vout, fb) / r_top + c_ff * ddt(V(vout, fb));
+        I(fb, vss) <+ V(fb, vss) / r_bottom + c_fb * ddt(V(fb, vss));
+
+        // error amplifier: gm into its output resistance, clipped at the tail's currents;
+        // FB on (+), so a rise of VOUT lifts EAOUT and the gate
+        ea_drive = gm_ea * (V(fb, vss) - V(vref, vss) - vos);
+        if (ea_drive > 0)
+            ea_out = isrc * tanh(ea_drive / isrc);
+        else
+            ea_out = isnk * tanh(ea_drive / isnk);
+        I(vss, ea) <+ ea_out + gvin_ea * (V(vin, vss) - vin0);
+        I(ea, vss) <+ go_ea * (V(ea, vss) - ea0) + c_ea * ddt(V(ea, vss));
+
+        // Miller capacitor C_M and its nulling resistor R_M from VOUT
+        I(ea, cm) <+ c_m * ddt(V(ea, cm));
+        I(cm, vout) <+ V(cm, vout) / r_m;
+
+        // gate buffer: a follower from EAOUT that can source no more than its pull-up
+        gate_drive = gm_buf * (V(ea, vss) - ea0) + gvin_buf * (V(vin, vss) - vin0)
+            - go_buf * (V(gate, vss) - gate0);
+        limit = ipull * tanh(gate_drive / ipull);
+        if (gate_drive > 0)
+            I(vss, gate) <+ limit;
+        else
+            I(vss, gate) <+ gate_drive;
+        I(ea, vss) <+ c_ea_buf * ddt(V(ea, vss));
+        I(gate, vss) <+ c_gate * ddt(V(gate, vss));
+
+        // pass device: Id = Is ln^2(1 + exp(x)) tanh(VSD / Vsat) (1 + lambda VSD),
+        // x = (VSG - Vt + eta (VIN - WELL)) / (2 n Ut); forward body bias lowers Vt
+        vsg = V(vin, gate);
+        vsd = V(vin, vout);
+        vfwd = V(vin, well);
+        x = (vsg - pass_vt + pass_eta * vfwd) / (2 * pass_n * $vt);
+        soft = max(x, 0) + ln(1 + exp(-abs(x)));
+        ekv = soft * soft;
+        drain = tanh(vsd / pass_vsat) * (1 + pass_lambda * vsd);
+        id = pass_is * ekv * drain;
+        I(vin, vout) <+ id;
+        I(gate, vin) <+ c_gs * ddt(V(gate, vin));
+        I(gate, vout) <+ c_gd * ddt(V(gate, vout));
+        I(gate, well) <+ c_gb * ddt(V(gate, well));
+        I(vin, well) <+ c_sb * ddt(V(vin, well));
+        I(vout, well) <+ c_db * ddt(V(vout, well));
+
+        // the other loads on VOUT, and the blocks' own supply current
+        I(vout, vss) <+ iaux0 + gaux * (V(vout, vss) - vout0);
+        I(vin, vss) <+ iq;
+
+        // load tracker: the replica current reaches r_ff after tau_trk
+        I(itrk, vss) <+ V(itrk, vss) - id * 1e3;
+        I(itrk, vss) <+ tau_trk * ddt(V(itrk, vss));
+        iload = max(V(itrk, vss) * 1e-3, 1e-9);
+
+        // feed-forward gain K(I), each range within its own load span
+        u_a = ln(min(max(iload, imin_a), imax_a) / 1e-3);
+        u_s = ln(min(max(iload, imin_s), imax_s) / 1e-3);
+        k_a = k0_a + k1_a * u_a + k2_a * u_a * u_a;
+        k_s = k0_s + k1_s * u_s + k2_s * u_s * u_s;
+        kgain = k_s + a * (k_a - k_s);
+        fk = fk_s + a * (fk_a - fk_s);
+
+        // well = VQ + K (VP - VQ) through K's pole, with VP = VIN - well_drop; the servo
+        // integrates the well's distance from VP into VQ, which puts the well's
+        // closed-loop corner at wi (K - 1)
+        target = V(vq, vss) + kgain * (V(vin, vss) - well_drop - V(vq, vss));
+        I(well, vss) <+ V(well, vss) - target;
+        I(well, vss) <+ ddt(V(well, vss)) / (2 * `M_PI * fk);
+        wi = 2 * `M_PI * (fc_s + a * (fc_a - fc_s)) / max(kgain - 1, 0.1);
+        I(vq, vss) <+ ddt(V(vq, vss));
+        I(vq, vss) <+ -wi * (V(well, vss) - (V(vin, vss) - well_drop));
+    end
+endmodule
