@@ -23,6 +23,9 @@ LAYOUT_BENCH_pass_device := psrr
 LAYOUT_BENCH_ff_amp := ff_loop
 LAYOUT_BENCH_level_shift := level_loop
 
+# The behavioural model, which every simulation of $(CONFIG) loads through [spice] osdi
+OSDI := $(BUILD)/model/abidingrail.osdi
+
 # The kit's PCells, DRC and LVS run in the Python that has the klayout module.
 PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
@@ -30,7 +33,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUT_DIR := $(BUILD)/layout
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png crossings compare model datasheet clean
+.PHONY: all setup tables sizes osdi sim corners test signoff runs layout layout-png crossings compare model datasheet clean
 
 all: sizes test
 
@@ -41,6 +44,12 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
+osdi: $(OSDI)
+
+$(OSDI): model/abidingrail.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # sg13_lv tables and the sizes taken from them
 tables: setup
 	$(PYTHON) -m abidingrail.tables --out $(BUILD)/tables
@@ -49,7 +58,7 @@ sizes: tables
 	$(PYTHON) -m abidingrail.size --tables $(BUILD)/tables --out spice/sizes.spice
 
 # one range at the typical corner, on transistors, with the drawn blocks extracted
-sim: layout
+sim: layout $(OSDI)
 	@mkdir -p $(BUILD)
 	@for bench in $(SIM_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | tee $(BUILD)/sim_$$bench.log || exit 1; \
@@ -58,7 +67,7 @@ sim: layout
 
 # every bench at every corner, with the fixed-seed mismatch runs, and the recorded runs that
 # the datasheet carries at every corner
-corners: layout
+corners: layout $(OSDI)
 	signoff run $(CONFIG)
 	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change well_supply --corner tt,slow,fast \
 	  --samples 0 --out $(BUILD)/corners
@@ -69,7 +78,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # recorded runs with no locked row
-runs: layout
+runs: layout $(OSDI)
 	signoff sim $(CONFIG) ff_gain divider_ac psrr_no_ff ea_window --corner tt --samples 0 \
 	  --out $(BUILD)/runs
 
@@ -130,19 +139,20 @@ doc/%.png: $(LAYOUT_DIR)/%.gds layout/render.py
 
 # each block's shortest bench at the crossed corners, outside CI (doc/corner_crossings.md)
 CROSSINGS := ss_hot,ff_cold,ff_low,ss_high,ff_rc_wcs,ss_rc_bcs
-crossings: layout
+crossings: layout $(OSDI)
 	signoff sim runs/crossings.toml regulation well_level psrr ea_window ff_loop level_loop \
 	  --corner $(CROSSINGS) --samples 0 -j 4 --out $(BUILD)/crossings
 
 # the rows that count with the core extracted, from the schematic and from the layout
-compare: layout
+compare: layout $(OSDI)
 	signoff sim $(CONFIG) psrr psrr_sleep loop_gain ff_loop level_loop --schematic --corner tt,slow,fast --samples 0 -j 4 \
 	  --out $(BUILD)/compare/schematic
 	signoff sim $(CONFIG) psrr psrr_sleep loop_gain ff_loop level_loop --corner tt,slow,fast --samples 0 -j 4 \
 	  --out $(BUILD)/compare/extracted
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# the behavioural model's bench at every corner, then the long records on the model
+model: layout $(OSDI)
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/model/bench
 
 # doc/datasheet.md and its plots, from the last make corners and make compare; it starts no run
 datasheet: setup

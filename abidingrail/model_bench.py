@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,9 @@ TOP = ROOT / "spice" / "abidingrail.spice"
 
 ACTIVE_LOADS = (10e-3, 1e-3, 0.5e-3)
 SLEEP_LOADS = (1e-3, 100e-6, 10e-6)
+SWEEP_STEP = {"active": 0.5e-3, "sleep": 30e-6}
 VREF = 0.4
+VOUT_NOMINAL = 0.9
 
 # nets of the transistor run written at each operating point
 OP_NETS = {
@@ -96,9 +99,11 @@ class Runner:
             includes.append(f".include {self.netlist}")
         deck.write_text(f"* {name}\n" + "\n".join(includes) + "\n" + body + "\n.end\n")
         log = self.folder / f"{name}.log"
+        start = time.monotonic()
         with open(log, "w") as out:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                    stderr=subprocess.STDOUT, timeout=1800).returncode
+                                    stderr=subprocess.STDOUT).returncode
+        print(f"{name}: {time.monotonic() - start:.0f} s", file=sys.stderr)
         text = log.read_text()
         bad = [line for line in text.splitlines()
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
@@ -107,9 +112,9 @@ class Runner:
             raise BenchError(f"{name}: ngspice failed (exit {status}): {'; '.join(bad[:3]) or 'see ' + log.name}")
         return text
 
-    def data(self, name):
+    def data(self, name, falling=False):
         try:
-            return read_wrdata(self.folder / name)
+            return read_wrdata(self.folder / name, falling)
         except DataError as error:
             raise BenchError(str(error)) from None
 
@@ -154,10 +159,12 @@ def transistor_deck(vdd, active, loads):
              surroundings(vdd, active, loads[0], "xdut vin vout 0 vref ibias range abidingrail"),
              ".control", "set wr_singlescale", "set wr_vecnames"]
     tag = "active" if active else "sleep"
-    for load in loads:
-        lines.append(f"dc vload {load} {load} 1")
-        lines += [f"let {name} = {expression}" for name, expression in OP_NETS.items()]
-        lines.append(f"wrdata op_{tag}_{label(load)}.dat {' '.join(OP_NETS)}")
+
+    # One sweep down from the heaviest load, so that each point starts from the last. A cold
+    # start at 0.5 mA took over five minutes at ss and 0 C.
+    lines.append(f"dc vload {loads[0]} {loads[-1]} {-SWEEP_STEP[tag]}")
+    lines += [f"let {name} = {expression}" for name, expression in OP_NETS.items()]
+    lines.append(f"wrdata op_{tag}.dat {' '.join(OP_NETS)}")
     lines += ["ac dec 20 5 20meg", f"wrdata psrr_{tag}.dat v(vin) v(vout)", ".endc"]
     return "\n".join(lines)
 
@@ -167,6 +174,8 @@ def model_deck(vdd, active, load, card):
     return "\n".join([
         card,
         surroundings(vdd, active, load, "xdut vin vout 0 vref range abidingrail"),
+        "* Newton starts from the regulated output; from 0 V it fails at some corners",
+        f".nodeset v(vout)={VOUT_NOMINAL}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"dc vload {load} {load} 1", "let vout_dc = v(vout)", f"wrdata model_op_{tag}.dat vout_dc",
         "ac dec 20 5 20meg", f"wrdata model_psrr_{tag}.dat v(vin) v(vout)", ".endc"])
@@ -343,6 +352,8 @@ def amplifier_parameters(runner, op, tag):
     source, sink = sweep[-1] - rest, rest - sweep[0]
     if not (source > 0 and sink > 0):
         raise BenchError(f"error amplifier ({tag}): output currents {source:g} and {-sink:g} A at FB +-0.1 V")
+    source = fit.tanh_limit(gm, 0.1, source)
+    sink = fit.tanh_limit(gm, 0.1, sink)
     return {
         f"gm_ea_{tag[0]}": gm, f"go_ea_{tag[0]}": go, f"gvin_ea_{tag[0]}": gvin,
         f"isrc_ea_{tag[0]}": source, f"isnk_ea_{tag[0]}": sink,
@@ -407,13 +418,18 @@ def pass_current(op, parameters):
 # The bench
 
 def operating_points(runner, tag, loads):
+    data = runner.data(f"op_{tag}.dat", falling=True)
     ops = []
     for load in loads:
-        data = runner.data(f"op_{tag}_{label(load)}.dat")
-        op = {name: point(data, name) for name in OP_NETS}
+        rows = np.nonzero(np.abs(data["v-sweep"] - load) < 1e-3 * load)[0]
+        if rows.size != 1:
+            raise BenchError(f"op_{tag}.dat: the sweep has no point at {label(load)}A")
+        op = {name: float(data[name][rows[0]]) for name in OP_NETS if name in data}
+        if len(op) != len(OP_NETS):
+            raise BenchError(f"op_{tag}.dat: missing {sorted(set(OP_NETS) - set(op))}")
         op["load"] = load
         op["label"] = label(load)
-        if abs(op["vout"] / 0.9 - 1) > 0.04:
+        if abs(op["vout"] / VOUT_NOMINAL - 1) > 0.04:
             raise BenchError(f"transistors, {tag} at {label(load)}A: VOUT {op['vout']:.4f} V is not regulated")
         ops.append(op)
     return ops
@@ -426,17 +442,12 @@ def psrr_figures(data, points):
         raise BenchError(str(error)) from None
 
 
-def k_parameters(ops, gains, range_tag, parameters, take):
-    """K's load curve over the range's three loads; take(loads, gains) picks the points."""
+def k_parameters(ops, gains, range_tag, parameters):
+    """K's load curve over the range's three loads."""
     loads = [pass_current(op, parameters) for op in ops]
-    chosen = take(loads, gains)
-    k0, k1, k2 = fit.k_curve(*chosen)
+    k0, k1, k2 = fit.k_curve(loads, gains)
     r = range_tag[0]
     return {f"k0_{r}": k0, f"k1_{r}": k1, f"k2_{r}": k2, f"imin_{r}": min(loads), f"imax_{r}": max(loads)}
-
-
-def as_measured(loads, gains):
-    return loads, gains
 
 
 def simulate(runner, vdd, wires, well_diode):
@@ -456,7 +467,7 @@ def simulate(runner, vdd, wires, well_diode):
     runner.run("well_sleep", well_deck(sleep, "sleep", wires, well_diode))
 
 
-def derive(runner, temperature, wires, take):
+def derive(runner, temperature, wires):
     """The model's parameters from the runs in the folder."""
     active = operating_points(runner, "active", ACTIVE_LOADS)
     sleep = operating_points(runner, "sleep", SLEEP_LOADS)
@@ -478,13 +489,13 @@ def derive(runner, temperature, wires, take):
         "c_ea_buf": max(buffer_extra["c_ea_buf"], 0),
         "c_gate": max(buffer_extra["c_gate_own"], 0) + max(extra["gate_rest"], 0) + wires["gate"],
         "c_fb": max(divider_extra["c_fb_div"], 0) + max(miller_a["c_fb_ea"], 0) + wires["fbd"],
-        "vin0": heavy["vin"], "well_drop": heavy["vin"] - heavy["well"],
+        "vin0": heavy["vin"], "fb0": heavy["fb"], "well_drop": heavy["vin"] - heavy["well"],
     })
 
     gains_a, corners_a, poles_a = well_parameters(runner, active, "active")
     gains_s, corners_s, poles_s = well_parameters(runner, sleep, "sleep")
-    parameters.update(k_parameters(active, gains_a, "active", parameters, take))
-    parameters.update(k_parameters(sleep, gains_s, "sleep", parameters, take))
+    parameters.update(k_parameters(active, gains_a, "active", parameters))
+    parameters.update(k_parameters(sleep, gains_s, "sleep", parameters))
     parameters["tau_trk"] = tracker_lag(runner, "active")
     parameters.update({"fc_a": corners_a[0], "fk_a": poles_a[0], "fc_s": corners_s[0], "fk_s": poles_s[0]})
     parameters["iq_a"] = max(heavy["isupply"] - pass_current(heavy, parameters), 0)
@@ -510,7 +521,7 @@ def main(argv=None):
     runner = Runner(options.folder, options.header, options.netlist)
     wires, well_diode = top_level()
     simulate(runner, options.vdd, wires, well_diode)
-    parameters, facts = derive(runner, options.temp, wires, as_measured)
+    parameters, facts = derive(runner, options.temp, wires)
     transistor = facts["transistor"]
 
     card = fit.model_card("armodel", "abidingrail_va", parameters)
@@ -525,6 +536,10 @@ def main(argv=None):
     model = psrr_figures(runner.data("model_psrr_active.dat"), (("10hz", 10), ("100khz", 1e5), ("1mhz", 1e6)))
     model.update(psrr_figures(runner.data("model_psrr_sleep.dat"), (("sleep_10khz", 1e4),)))
     model_vout = point(runner.data("model_op_active.dat"), "vout_dc")
+    for tag in ("active", "sleep"):
+        vout = point(runner.data(f"model_op_{tag}.dat"), "vout_dc")
+        if abs(vout / VOUT_NOMINAL - 1) > 0.04:
+            raise BenchError(f"model, {tag}: VOUT {vout:.4f} V is not regulated, so its PSRR means nothing")
 
     print(f"psrr_100khz_error_db = {abs(model['100khz'] - transistor['100khz']):.4f}")
     for name in ("10hz", "100khz", "1mhz", "sleep_10khz"):

@@ -47,6 +47,23 @@ def miller(admittance_low, frequency_low, admittance_high, frequency_high):
     return c_m, r_m
 
 
+def tanh_limit(gm, step, current):
+    """I of I tanh(gm v / I) that gives current at v = step, the amplifier's clipped output."""
+    _finite("tanh_limit", gm, step, current)
+    if not (gm > 0 and step > 0 and current > 0):
+        raise FitError("tanh_limit: gm, step and current must be positive")
+    if current >= gm * step:
+        raise FitError(f"tanh_limit: {current:g} A at {step:g} V is more than gm alone gives")
+    low, high = current, 1.0
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if middle * math.tanh(gm * step / middle) < current:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 # Pass device
 
 def softplus(x):

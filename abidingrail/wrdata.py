@@ -11,12 +11,13 @@ class DataError(ValueError):
     """A wrdata file that is missing, empty or malformed."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, falling=False):
     """Read a wrdata file into an ordered mapping of vector name to array.
 
-    The scale comes first under its own name. A name given in two adjacent
-    columns is a complex vector (real, then imaginary) and is returned as a
-    complex array. Every other vector is real.
+    The scale comes first under its own name, and must rise from row to row
+    (or fall, for a sweep run downwards with falling=True). A name given in two
+    adjacent columns is a complex vector (real, then imaginary) and is returned
+    as a complex array. Every other vector is real.
     """
     path = Path(path)
     if not path.is_file():
@@ -46,9 +47,10 @@ def read_wrdata(path):
         raise DataError(f"{path}:{row}: NaN or infinite value")
 
     scale = table[:, 0]
-    if np.any(np.diff(scale) <= 0):
-        row = int(np.nonzero(np.diff(scale) <= 0)[0][0]) + 3
-        raise DataError(f"{path}:{row}: {names[0]} does not increase")
+    steps = -np.diff(scale) if falling else np.diff(scale)
+    if np.any(steps <= 0):
+        row = int(np.nonzero(steps <= 0)[0][0]) + 3
+        raise DataError(f"{path}:{row}: {names[0]} does not {'decrease' if falling else 'increase'}")
 
     data = {names[0]: scale}
     for name, (first, width) in columns.items():

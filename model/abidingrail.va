@@ -7,7 +7,7 @@ module abidingrail_va(vin, vout, vss, vref, range);
     electrical vin, vout, vss, vref, range;
 
     // inner nodes: feedback tap, amplifier output, Miller tap, pass gate, well, servo state,
-    // range state and the load current seen by the tracker
+    // range state and the load current seen by the tracker, each less its operating point
     electrical fb, ea, cm, gate, well, vq, act, itrk;
 
     // range switch
@@ -52,8 +52,9 @@ module abidingrail_va(vin, vout, vss, vref, range);
     parameter real c_ea_buf = 0.1e-12 from [0:inf);
     parameter real c_gate = 0.1e-12 from [0:inf);
 
-    // operating point that the amplifiers' anchors refer to
+    // operating point that the amplifiers' anchors and the inner nodes refer to
     parameter real vin0 = 1.2;
+    parameter real fb0 = 0.4;
 
     // pass device: EKV-like current with its body and drain terms
     parameter real pass_is = 1e-3 from (0:inf);
@@ -97,17 +98,41 @@ module abidingrail_va(vin, vout, vss, vref, range);
     parameter real iq_a = 80e-6 from [0:inf);
     parameter real iq_s = 8e-6 from [0:inf);
 
+    // rail clamps of EAOUT and the gate, 1 mS a few v_rail beyond a rail
+    parameter real g_rail = 1e-3 from (0:inf);
+    parameter real v_rail = 0.02 from (0:inf);
+
+    analog function real rail;
+        input v, width;
+        real v, width;
+        rail = width * ln(1 + exp(min(v, 1) / width)) + max(v - 1, 0);
+    endfunction
+
     real a, vsg, vsd, vfwd, x, soft, ekv, drain, id;
     real u, ea_drive, ea_out, limit, gate_drive;
     real gm_ea, go_ea, gvin_ea, isrc, isnk, vos, ea0;
     real gm_buf, go_buf, gvin_buf, ipull, gate0;
     real iload, kgain, k_a, k_s, u_a, u_s, fk, wi, target, iq;
+    real pin, fbv, eaout, cmv, gatev, wellv, vqv, itrkv;
 
     analog begin
+        // Inner nodes hold each voltage less its value at the operating point of the range
+        // that the pin selects, so that Newton's first guess (every node at zero) is that
+        // operating point. Charges are written on the whole voltages, which stay continuous
+        // when the pin moves the reference.
+        pin = 1 / (1 + limexp(-(V(range, vss) - 0.5 * V(vin, vss)) / 0.02));
+        a = pin + V(act, vss);
+        fbv = fb0 + V(fb, vss);
+        eaout = ea0_s + pin * (ea0_a - ea0_s) + V(ea, vss);
+        cmv = vout0 + V(cm, vss);
+        gatev = gate0_s + pin * (gate0_a - gate0_s) + V(gate, vss);
+        wellv = vin0 - well_drop + V(well, vss);
+        vqv = vin0 - well_drop + V(vq, vss);
+        itrkv = imax_s + pin * (imax_a - imax_s) + V(itrk, vss);
+
         // range: RANGE high selects the active set, and the bias lines follow with range_tau
-        I(act, vss) <+ V(act, vss) - 1 / (1 + limexp(-(V(range, vss) - 0.5 * V(vin, vss)) / 0.02));
-        I(act, vss) <+ range_tau * ddt(V(act, vss));
-        a = min(max(V(act, vss), 0), 1);
+        I(act, vss) <+ a - pin + range_tau * ddt(a);
+        a = min(max(a, 0), 1);
 
         gm_ea = gm_ea_s + a * (gm_ea_a - gm_ea_s);
         go_ea = go_ea_s + a * (go_ea_a - go_ea_s);
@@ -124,59 +149,62 @@ module abidingrail_va(vin, vout, vss, vref, range);
         iq = iq_s + a * (iq_a - iq_s);
 
         // divider
-        I(vout, fb) <+ V(vout, fb) / r_top + c_ff * ddt(V(vout, fb));
-        I(fb, vss) <+ V(fb, vss) / r_bottom + c_fb * ddt(V(fb, vss));
+        I(vout, fb) <+ (V(vout, vss) - fbv) / r_top + c_ff * ddt(V(vout, fb));
+        I(fb, vss) <+ fbv / r_bottom + c_fb * ddt(V(fb, vss));
 
         // error amplifier: gm into its output resistance, clipped at the tail's currents;
         // FB on (+), so a rise of VOUT lifts EAOUT and the gate
-        ea_drive = gm_ea * (V(fb, vss) - V(vref, vss) - vos);
+        ea_drive = gm_ea * (fbv - V(vref, vss) - vos);
         if (ea_drive > 0)
             ea_out = isrc * tanh(ea_drive / isrc);
         else
             ea_out = isnk * tanh(ea_drive / isnk);
         I(vss, ea) <+ ea_out + gvin_ea * (V(vin, vss) - vin0);
-        I(ea, vss) <+ go_ea * (V(ea, vss) - ea0) + c_ea * ddt(V(ea, vss));
+        I(ea, vss) <+ go_ea * (eaout - ea0) + c_ea * ddt(eaout);
+
+        // EAOUT and the gate stay between the rails, as their transistors' outputs do
+        I(ea, vss) <+ g_rail * (rail(eaout - V(vin, vss), v_rail) - rail(-eaout, v_rail));
+        I(gate, vss) <+ g_rail * (rail(gatev - V(vin, vss), v_rail) - rail(-gatev, v_rail));
 
         // Miller capacitor C_M and its nulling resistor R_M from VOUT
-        I(ea, cm) <+ c_m * ddt(V(ea, cm));
-        I(cm, vout) <+ V(cm, vout) / r_m;
+        I(ea, cm) <+ c_m * ddt(eaout - cmv);
+        I(cm, vout) <+ (cmv - V(vout, vss)) / r_m;
 
         // gate buffer: a follower from EAOUT that can source no more than its pull-up
-        gate_drive = gm_buf * (V(ea, vss) - ea0) + gvin_buf * (V(vin, vss) - vin0)
-            - go_buf * (V(gate, vss) - gate0);
+        gate_drive = gm_buf * (eaout - ea0) + gvin_buf * (V(vin, vss) - vin0) - go_buf * (gatev - gate0);
         limit = ipull * tanh(gate_drive / ipull);
         if (gate_drive > 0)
             I(vss, gate) <+ limit;
         else
             I(vss, gate) <+ gate_drive;
-        I(ea, vss) <+ c_ea_buf * ddt(V(ea, vss));
-        I(gate, vss) <+ c_gate * ddt(V(gate, vss));
+        I(ea, vss) <+ c_ea_buf * ddt(eaout);
+        I(gate, vss) <+ c_gate * ddt(gatev);
 
         // pass device: Id = Is ln^2(1 + exp(x)) tanh(VSD / Vsat) (1 + lambda VSD),
         // x = (VSG - Vt + eta (VIN - WELL)) / (2 n Ut); forward body bias lowers Vt
-        vsg = V(vin, gate);
+        vsg = V(vin, vss) - gatev;
         vsd = V(vin, vout);
-        vfwd = V(vin, well);
+        vfwd = V(vin, vss) - wellv;
         x = (vsg - pass_vt + pass_eta * vfwd) / (2 * pass_n * $vt);
         soft = max(x, 0) + ln(1 + exp(-abs(x)));
         ekv = soft * soft;
         drain = tanh(vsd / pass_vsat) * (1 + pass_lambda * vsd);
         id = pass_is * ekv * drain;
         I(vin, vout) <+ id;
-        I(gate, vin) <+ c_gs * ddt(V(gate, vin));
-        I(gate, vout) <+ c_gd * ddt(V(gate, vout));
-        I(gate, well) <+ c_gb * ddt(V(gate, well));
-        I(vin, well) <+ c_sb * ddt(V(vin, well));
-        I(vout, well) <+ c_db * ddt(V(vout, well));
+        I(gate, vin) <+ c_gs * ddt(gatev - V(vin, vss));
+        I(gate, vout) <+ c_gd * ddt(gatev - V(vout, vss));
+        I(gate, well) <+ c_gb * ddt(gatev - wellv);
+        I(vin, well) <+ c_sb * ddt(V(vin, vss) - wellv);
+        I(vout, well) <+ c_db * ddt(V(vout, vss) - wellv);
 
         // the other loads on VOUT, and the blocks' own supply current
         I(vout, vss) <+ iaux0 + gaux * (V(vout, vss) - vout0);
         I(vin, vss) <+ iq;
 
-        // load tracker: the replica current reaches r_ff after tau_trk
-        I(itrk, vss) <+ V(itrk, vss) - id * 1e3;
-        I(itrk, vss) <+ tau_trk * ddt(V(itrk, vss));
-        iload = max(V(itrk, vss) * 1e-3, 1e-9);
+        // load tracker: the replica current reaches r_ff after tau_trk (1 V a mA)
+        I(itrk, vss) <+ 1e3 * (itrkv - id);
+        I(itrk, vss) <+ 1e3 * tau_trk * ddt(itrkv);
+        iload = max(itrkv, 1e-9);
 
         // feed-forward gain K(I), each range within its own load span
         u_a = ln(min(max(iload, imin_a), imax_a) / 1e-3);
@@ -189,11 +217,11 @@ module abidingrail_va(vin, vout, vss, vref, range);
         // well = VQ + K (VP - VQ) through K's pole, with VP = VIN - well_drop; the servo
         // integrates the well's distance from VP into VQ, which puts the well's
         // closed-loop corner at wi (K - 1)
-        target = V(vq, vss) + kgain * (V(vin, vss) - well_drop - V(vq, vss));
-        I(well, vss) <+ V(well, vss) - target;
+        target = vqv + kgain * (V(vin, vss) - well_drop - vqv);
+        I(well, vss) <+ wellv - target;
         I(well, vss) <+ ddt(V(well, vss)) / (2 * `M_PI * fk);
         wi = 2 * `M_PI * (fc_s + a * (fc_a - fc_s)) / max(kgain - 1, 0.1);
         I(vq, vss) <+ ddt(V(vq, vss));
-        I(vq, vss) <+ -wi * (V(well, vss) - (V(vin, vss) - well_drop));
+        I(vq, vss) <+ -wi * (wellv - (V(vin, vss) - well_drop));
     end
 endmodule
