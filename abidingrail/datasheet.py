@@ -165,11 +165,15 @@ FIGURE_LINE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
 def read_figures(folder):
-    """The "name = value" lines of a run folder's run.log and post.log."""
+    """The "name = value" lines of a run folder's run.log and post.log, or of a command
+    bench's command.log."""
     folder = Path(folder)
-    need_file(folder / "run.log", "a bench run")
+    logs = ("run.log", "post.log")
+    if not (folder / "run.log").is_file() and (folder / "command.log").is_file():
+        logs = ("command.log",)
+    need_file(folder / logs[0], "a bench run")
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in logs:
         path = folder / log
         if not path.is_file():
             continue
@@ -187,7 +191,7 @@ class Figures:
 
     def __getitem__(self, name):
         if name not in self.found:
-            raise DatasheetError(f"{self.folder}: run.log and post.log print no '{name} = ...' line")
+            raise DatasheetError(f"{self.folder}: its logs print no '{name} = ...' line")
         texts = {text for text, _ in self.found[name]}
         if len(texts) > 1:
             raise DatasheetError(f"{self.folder}: '{name}' is printed with different values {sorted(texts)}")

@@ -214,14 +214,18 @@ module abidingrail_va(vin, vout, vss, vref, range);
         kgain = k_s + a * (k_a - k_s);
         fk = fk_s + a * (fk_a - fk_s);
 
-        // well = VQ + K (VP - VQ) through K's pole, with VP = VIN - well_drop; the servo
-        // integrates the well's distance from VP into VQ, which puts the well's
-        // closed-loop corner at wi (K - 1)
+        // well = VQ + K (VP - VQ) through K's pole, with VP = VIN - well_drop, and never
+        // beyond the rails; the servo integrates the well's distance from VP into VQ, which
+        // puts the well's closed-loop corner at wi (K - 1)
         target = vqv + kgain * (V(vin, vss) - well_drop - vqv);
+        target = target + rail(-target, v_rail) - rail(target - V(vin, vss), v_rail);
         I(well, vss) <+ wellv - target;
         I(well, vss) <+ ddt(V(well, vss)) / (2 * `M_PI * fk);
         wi = 2 * `M_PI * (fc_s + a * (fc_a - fc_s)) / max(kgain - 1, 0.1);
         I(vq, vss) <+ ddt(V(vq, vss));
         I(vq, vss) <+ -wi * (wellv - (V(vin, vss) - well_drop));
+
+        // the servo's output, like the well, stays between the rails
+        I(vq, vss) <+ 10 * wi * (rail(vqv - V(vin, vss), v_rail) - rail(-vqv, v_rail));
     end
 endmodule

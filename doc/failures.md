@@ -106,6 +106,22 @@ With all three blocks extracted, each mismatch sample of well_level took 130 to 
 
 Sample 21 at ss and 0 C found no operating point at the first point of the sleep sweep, 10 uA, in both regulation and well_level (ngspice named the well diode), while its active sweep converged. The sleep sweeps now run from 1 mA down to 10 uA, and the same sample finds VOUT = 0.8999 to 0.9004 V and a well shift of 0.197 to 0.198 V, the normal state, so it was a failure of the solver and not a second state of the circuit. Sample 16 then failed at 1 mA instead, and both ranges now run in one dc sweep (see the attempts on the mismatch rows below).
 
+## Model bench: a cold operating point at 0.5 mA
+
+The model bench first solved the transistors' operating point at 10, 1 and 0.5 mA one after the other, each from scratch. At ss and 0 C the 0.5 mA point ran for more than five minutes in gmin stepping before it was stopped (model bench, slow). One dc sweep of the load down from the heaviest point in each range (10 to 0.5 mA in 0.5 mA steps, 1 mA to 10 uA in 30 uA steps) reaches every point by continuation, and the whole bench now takes about 65 s a corner (model bench, slow, core extracted).
+
+## Model operating point
+
+The first model's operating point failed at fast in the active range and at tt in sleep: Newton's method, gmin stepping and source stepping all failed, and ngspice's transient fallback returned VOUT = 0 V with EAOUT at 56 V (model bench, fast). Three changes fixed it. EAOUT, the gate, the well and the servo state are held between the rails, as their transistors' outputs are. The model's inner nodes hold each voltage less its value at the operating point of the range that the RANGE pin selects, so Newton's first guess is that point, with every charge written on the whole voltage so that nothing jumps when the pin moves. Decks that use the model set `.nodeset v(vout)=0.9`, because from VOUT = 0 V plain Newton still fails at tt. The bench fails if the model's VOUT is more than 4 % off 0.90 V in either range.
+
+## K's pole in the model
+
+The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg at 1 MHz and 0.12 at 10 MHz, well_active run of the model bench, tt), which one pole cannot follow. The fit of K, the servo's corner and K's pole stops at 1 MHz and weights 100 kHz ten times. The model's PSRR at 1 MHz is therefore 0.6 to 0.9 dB above the transistors' (model bench, all corners).
+
+## The model fault is not caught
+
+The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). It moves the model's PSRR at 100 kHz by under 1 dB, and model_psrr stays met at 0.87, 0.31 and 1.00 dB at tt, slow and fast (model bench on a patched copy). At 100 kHz the ripple that the feed-forward leaves is set by K's lag (-7.6 deg at tt), not by its size: sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares. The fault stays in as a listed miss (signoff/pending).
+
 # Attempts on rows of the specification
 
 Each figure names its bench and corner. A row is missed where its last attempt says so.
