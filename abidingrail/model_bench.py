@@ -62,7 +62,7 @@ def top_level(path=TOP):
             wires[words[1].lower()] = si(words[3])
         elif words[0].lower() == "xwell":
             well_diode = line.strip()
-    for net in ("gate", "well", "eaout", "fbd", "vp", "vqd", "vtrk", "sense", "leak"):
+    for net in ("gate", "well", "eaout", "fbd", "vp", "vqd", "vtrk", "sense", "leak", "vbn", "vbna"):
         if net not in wires:
             raise BenchError(f"{path}: no wire load on {net.upper()}")
     if well_diode is None:
@@ -289,6 +289,33 @@ def well_deck(ops, tag, wires, well_diode):
     return "\n".join(lines)
 
 
+RANGE_LOW_AT, RANGE_HIGH_AT, RANGE_END = 60e-6, 100e-6, 140e-6
+
+
+def bias_deck(op, wires):
+    """The bias block alone, RANGE going low and high again once bias-good is up."""
+    vin = op["vin"]
+    return "\n".join([
+        f"v_vin vin 0 dc {vin:.9g}", "ibias 0 ibias 1u", "ribias ibias 0 100meg",
+        f"vrange range 0 pwl(0 {vin:.9g} {RANGE_LOW_AT} {vin:.9g} {RANGE_LOW_AT + 10e-9} 0 {RANGE_HIGH_AT} 0 "
+        f"{RANGE_HIGH_AT + 10e-9} {vin:.9g})",
+        "xbias vin 0 ibias range vbn vbna act bgood bgoodb bias",
+        f"cw_vbn vbn 0 {wires['vbn']:g}", f"cw_vbna vbna 0 {wires['vbna']:g}",
+        "* one active leg's unit device, whose current stands for the active set's",
+        "xleg leg vbna 0 0 sg13_lv_nmos w=1u l=2u", "vleg leg 0 0.6",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 10n {RANGE_END} uic", "wrdata bias_range.dat i(vleg)", ".endc"])
+
+
+def range_taus(runner):
+    """The time constants of the active legs' current when RANGE falls and rises."""
+    data = runner.data("bias_range.dat")
+    current = -data["i(vleg)"]
+    fall = fit.step_tau(data["time"], current, RANGE_LOW_AT, RANGE_HIGH_AT)
+    rise = fit.step_tau(data["time"], current, RANGE_HIGH_AT, RANGE_END)
+    return fall, rise
+
+
 # Parameters from the block runs
 
 def pass_parameters(runner, op, temperature):
@@ -463,6 +490,7 @@ def simulate(runner, vdd, wires, well_diode):
     runner.run("buf_active", buffer_deck(heavy, "active"))
     runner.run("buf_sleep", buffer_deck(light, "sleep"))
     runner.run("div", divider_deck(heavy))
+    runner.run("bias", bias_deck(heavy, wires))
     runner.run("well_active", well_deck(active, "active", wires, well_diode))
     runner.run("well_sleep", well_deck(sleep, "sleep", wires, well_diode))
 
@@ -497,12 +525,14 @@ def derive(runner, temperature, wires):
     parameters.update(k_parameters(active, gains_a, "active", parameters))
     parameters.update(k_parameters(sleep, gains_s, "sleep", parameters))
     parameters["tau_trk"] = tracker_lag(runner, "active")
+    parameters["range_fall"], parameters["range_rise"] = range_taus(runner)
     parameters.update({"fc_a": corners_a[0], "fk_a": poles_a[0], "fc_s": corners_s[0], "fk_s": poles_s[0]})
     parameters["iq_a"] = max(heavy["isupply"] - pass_current(heavy, parameters), 0)
     parameters["iq_s"] = max(light["isupply"] - pass_current(light, parameters), 0)
 
     facts = {"active": active, "sleep": sleep, "transistor": transistor, "gains_a": gains_a,
-             "gains_s": gains_s, "corner_a": corners_a[0], "pole_a": poles_a[0]}
+             "gains_s": gains_s, "corner_a": corners_a[0], "pole_a": poles_a[0],
+             "range_fall": parameters["range_fall"], "range_rise": parameters["range_rise"]}
     return parameters, facts
 
 
@@ -553,6 +583,8 @@ def main(argv=None):
         print(f"k_sleep_{label(load)} = {gain:.4f}")
     print(f"servo_corner_active_hz = {facts['corner_a']:.4g}")
     print(f"k_pole_active_hz = {facts['pole_a']:.4g}")
+    print(f"range_fall_us = {facts['range_fall'] * 1e6:.4g}")
+    print(f"range_rise_us = {facts['range_rise'] * 1e6:.4g}")
     return 0
 
 

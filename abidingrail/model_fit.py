@@ -194,6 +194,33 @@ def crossing(x, y, level):
     return float(x[k - 1] + fraction * (x[k] - x[k - 1]))
 
 
+def step_tau(time, value, start, end):
+    """Time from start until value has gone 1 - 1/e of its way to its level at end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite("step_tau", time, value)
+    if time.shape != value.shape or time.size < 3:
+        raise FitError("step_tau: need a record of equal lengths")
+    if not time[0] <= start < end <= time[-1]:
+        raise FitError(f"step_tau: {start:g} to {end:g} s is outside the record")
+    before = float(np.interp(start, time, value))
+    after = float(np.interp(end, time, value))
+    if after == before:
+        raise FitError("step_tau: the value does not move")
+    level = before + (after - before) * (1 - math.exp(-1))
+    inside = (time >= start) & (time <= end)
+    progress = (value[inside] - level) * math.copysign(1, after - before)
+    reached = np.nonzero(progress >= 0)[0]
+    if reached.size == 0:
+        raise FitError("step_tau: the value never gets there")
+    k = reached[0]
+    t = time[inside]
+    if k == 0:
+        return float(t[0] - start)
+    v = value[inside]
+    return float(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]) - start)
+
+
 # Feed-forward and servo
 
 def well_response(frequency, gain, corner_hz, pole_hz):

@@ -10,8 +10,9 @@ module abidingrail_va(vin, vout, vss, vref, range);
     // range state and the load current seen by the tracker, each less its operating point
     electrical fb, ea, cm, gate, well, vq, act, itrk;
 
-    // range switch
-    parameter real range_tau = 2e-6 from (0:inf);
+    // range switch: time constants of the active legs' current as RANGE falls and rises
+    parameter real range_fall = 0.2e-6 from (0:inf);
+    parameter real range_rise = 1e-6 from (0:inf);
 
     // divider
     parameter real r_top = 500e3 from (0:inf);
@@ -109,11 +110,11 @@ module abidingrail_va(vin, vout, vss, vref, range);
     endfunction
 
     real a, vsg, vsd, vfwd, x, soft, ekv, drain, id;
-    real u, ea_drive, ea_out, limit, gate_drive;
+    real ea_drive, ea_out, limit, gate_drive;
     real gm_ea, go_ea, gvin_ea, isrc, isnk, vos, ea0;
     real gm_buf, go_buf, gvin_buf, ipull, gate0;
     real iload, kgain, k_a, k_s, u_a, u_s, fk, wi, target, iq;
-    real pin, fbv, eaout, cmv, gatev, wellv, vqv, itrkv;
+    real pin, fbv, eaout, cmv, gatev, wellv, vqv, itrkv, range_tau;
 
     analog begin
         // Inner nodes hold each voltage less its value at the operating point of the range
@@ -130,7 +131,11 @@ module abidingrail_va(vin, vout, vss, vref, range);
         vqv = vin0 - well_drop + V(vq, vss);
         itrkv = imax_s + pin * (imax_a - imax_s) + V(itrk, vss);
 
-        // range: RANGE high selects the active set, and the bias lines follow with range_tau
+        // range: RANGE high selects the active set, and the active legs follow in their own time
+        if (pin > a)
+            range_tau = range_rise;
+        else
+            range_tau = range_fall;
         I(act, vss) <+ a - pin + range_tau * ddt(a);
         a = min(max(a, 0), 1);
 
@@ -201,7 +206,7 @@ module abidingrail_va(vin, vout, vss, vref, range);
         I(vout, vss) <+ iaux0 + gaux * (V(vout, vss) - vout0);
         I(vin, vss) <+ iq;
 
-        // load tracker: the replica current reaches r_ff after tau_trk (1 V a mA)
+        // load tracker: the replica current reaches r_ff after tau_trk; itrk carries it in amperes
         I(itrk, vss) <+ 1e3 * (itrkv - id);
         I(itrk, vss) <+ 1e3 * tau_trk * ddt(itrkv);
         iload = max(itrkv, 1e-9);

@@ -64,6 +64,15 @@ def test_wrdata_reads_a_dc_sweep(tmp_path):
         read_wrdata(write(tmp_path, " i-sweep  vout\n 1e-3 0.898\n 5e-4 0.899\n"))
 
 
+def test_wrdata_reads_a_sweep_run_downwards(tmp_path):
+    data = read_wrdata(write(tmp_path, " v-sweep  vout\n 1e-2 0.897\n 5e-4 0.899\n"), falling=True)
+    assert data["v-sweep"][0] == pytest.approx(1e-2)
+    assert data["vout"][1] == pytest.approx(0.899)
+
+    with pytest.raises(DataError, match="does not decrease"):
+        read_wrdata(write(tmp_path, " v-sweep  vout\n 5e-4 0.899\n 1e-2 0.897\n"), falling=True)
+
+
 def test_wrdata_reads_ngspice_output(simulate):
     data = read_wrdata(simulate("rc_lowpass.sp") / "psrr.dat")
     assert data["frequency"][0] == pytest.approx(3.0)

@@ -210,3 +210,31 @@ def test_tanh_limit_known_and_too_large():
     assert fit.tanh_limit(100e-6, 0.1, current) == pytest.approx(8e-6, rel=1e-6)
     with pytest.raises(fit.FitError):
         fit.tanh_limit(100e-6, 0.1, 20e-6)
+
+
+def test_operating_points_pick_each_load_from_the_sweep(tmp_path):
+    names = list(bench.OP_NETS)
+    rows = []
+    for load in (10e-3, 9.5e-3, 1e-3, 0.5e-3):
+        values = {name: 0.5 for name in names}
+        values.update(vout=0.9 - load, vin=1.2, isupply=load + 1e-4)
+        rows.append(" ".join([f"{load:.6e}"] + [f"{values[name]:.9e}" for name in names]))
+    (tmp_path / "op_active.dat").write_text(" v-sweep " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+    runner = runner_for(tmp_path, "divider_rc.spice")
+    ops = bench.operating_points(runner, "active", (10e-3, 1e-3, 0.5e-3))
+    assert [op["vout"] for op in ops] == pytest.approx([0.89, 0.899, 0.8995])
+    assert ops[1]["isupply"] == pytest.approx(1.1e-3)
+    with pytest.raises(bench.BenchError, match="no point at 2000uA"):
+        bench.operating_points(runner, "active", (10e-3, 2e-3, 0.5e-3))
+
+
+def test_step_tau_of_known_exponentials():
+    time = np.linspace(0, 10e-6, 2001)
+    rising = np.where(time < 2e-6, 0.0, 1 - np.exp(-(time - 2e-6) / 1.5e-6))
+    assert fit.step_tau(time, rising, 2e-6, 10e-6) == pytest.approx(1.5e-6, rel=0.02)
+    falling = np.where(time < 2e-6, 0.3, 0.3 * np.exp(-(time - 2e-6) / 0.75e-6))
+    assert fit.step_tau(time, falling, 2e-6, 10e-6) == pytest.approx(0.75e-6, rel=0.02)
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.step_tau(time, np.ones_like(time), 2e-6, 10e-6)
+    with pytest.raises(fit.FitError, match="outside"):
+        fit.step_tau(time, rising, 2e-6, 20e-6)
