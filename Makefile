@@ -30,7 +30,8 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUT_DIR := $(BUILD)/layout
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png crossings compare model datasheet clean
+.PHONY: all setup tables sizes sim corners test signoff runs layout layout-png crossings compare model records \
+  records-ripple records-toggles records-step datasheet clean
 
 all: sizes test
 
@@ -143,6 +144,36 @@ compare: layout
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# Long records on the behavioural model at CORNER, from the card that make model writes. Each
+# writes its JSON (a failure too) and PNG to build/model/records, and make records runs all
+# three before it reports a failure.
+CORNER ?= tt
+MODEL_CARD ?= $(BUILD)/model/bench/spec/model/$(CORNER)/model.spice
+MODEL_HEADER ?= $(dir $(MODEL_CARD))header.spice
+MODEL_OSDI ?= $(BUILD)/model/abidingrail.osdi
+TRANSISTOR_STEP ?= $(BUILD)/signoff/abidingrail/spec/load_step/$(CORNER)/step.dat
+RECORDS_DIR := $(BUILD)/model/records
+LOAD_SEED := 1
+RECORD_OPTIONS = --card $(MODEL_CARD) --header $(MODEL_HEADER) --osdi $(MODEL_OSDI) --corner $(CORNER) \
+  --out $(RECORDS_DIR) --target $@
+
+records: setup
+	@status=0; for record in ripple toggles step; do \
+	  $(MAKE) --no-print-directory records-$$record || status=1; \
+	done; exit $$status
+
+# 25000 cycles of a 25 MHz clock, a level from 1 to 10 mA each, 1 ns edges: 1 ms
+records-ripple: setup
+	$(PYTHON) -m abidingrail.records ripple $(RECORD_OPTIONS) --seed $(LOAD_SEED) --clock 25meg \
+	  --cycles 25000 --low 1m --high 10m --edge 1n
+
+# 120 toggles 51.3 us apart, so that each meets the 100 kHz ripple at another phase
+records-toggles: setup
+	$(PYTHON) -m abidingrail.records toggles $(RECORD_OPTIONS) --toggles 120 --spacing 51.3u --edge 10n --load 1m
+
+records-step: setup
+	$(PYTHON) -m abidingrail.records step $(RECORD_OPTIONS) --transistor $(TRANSISTOR_STEP)
 
 # doc/datasheet.md and its plots, from the last make corners and make compare; it starts no run
 datasheet: setup
