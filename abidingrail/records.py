@@ -15,13 +15,12 @@ import numpy as np
 
 from abidingrail import model_bench
 from abidingrail.measure import MeasureError, window
-from abidingrail.post import PostError, load_step, si_value
+from abidingrail.post import VOUT_NOMINAL, VOUT_TOLERANCE, PostError, load_step, si_value
 from abidingrail.wrdata import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_STEP_DECK = ROOT / "benches" / "load_step.sp"
 DUT = "xdut vin vout 0 vref range abidingrail"
-VOUT_NOMINAL = 0.90
 
 RIPPLE_PEAK = 10e-3
 RIPPLE_HZ = 100e3
@@ -46,7 +45,10 @@ def digital_load(seed, cycles, clock, low, high, edge):
         raise RecordError(f"cycles {cycles!r} is not a whole number of one or more")
     if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
         raise RecordError(f"load levels {low!r} to {high!r} A must be finite with 0 < low < high")
-    span = clock if isinstance(clock, tuple) else (clock, clock)
+    try:
+        span = tuple(float(f) for f in (clock if isinstance(clock, tuple) else (clock, clock)))
+    except (TypeError, ValueError):
+        span = ()
     if len(span) != 2 or not all(math.isfinite(f) and f > 0 for f in span) or span[0] > span[1]:
         raise RecordError(f"clock {clock!r} is not a frequency or a rising pair of frequencies")
     if not (math.isfinite(edge) and 0 < edge <= 0.25 / span[1]):
@@ -218,6 +220,7 @@ def toggle_excursions(time, vout, range_v, nominal=VOUT_NOMINAL):
             "below_v": float(max(nominal - np.min(stretch), 0.0)),
             "next_s": float(stop),
         })
+        toggles[-1]["largest_v"] = max(toggles[-1]["above_v"], toggles[-1]["below_v"])
     return toggles
 
 
@@ -312,6 +315,14 @@ def simulate(runner, name, body):
     return cpu_seconds() - start
 
 
+def regulated_start(data):
+    """The record must start from a regulated operating point."""
+    start = float(data["vout"][0])
+    if abs(start / VOUT_NOMINAL - 1) > VOUT_TOLERANCE:
+        raise RecordError(f"VOUT starts at {start:.4f} V, so the operating point is not regulated")
+    return start
+
+
 # Records
 
 def ripple_record(options):
@@ -326,6 +337,7 @@ def ripple_record(options):
     ngspice_cpu = simulate(runner, "ripple", body)
 
     data = runner.data("ripple.dat")
+    regulated_start(data)
     frequency, spectrum = hann_spectrum(data["time"], data["vout"])
     found = spurs(frequency, spectrum, options.spurs)
     ripple_hz, ripple_peak = tone_near(frequency, spectrum, RIPPLE_HZ)
@@ -376,11 +388,11 @@ def toggles_record(options):
     ngspice_cpu = simulate(runner, "toggles", body)
 
     data = runner.data("toggles.dat")
+    regulated_start(data)
     toggles = toggle_excursions(data["time"], data["vout"], data["v(range)"])
     if len(toggles) != options.toggles:
         raise RecordError(f"found {len(toggles)} RANGE edges in the record, expected {options.toggles}")
     for toggle in toggles:
-        toggle["largest_v"] = max(toggle["above_v"], toggle["below_v"])
         toggle["residual_v"] = periodic_residual(data["time"], data["vout"], toggle["next_s"], 1 / RIPPLE_HZ)
         _, settled = window(data["time"], data["vout"], toggle["next_s"] - 1 / RIPPLE_HZ, toggle["next_s"])
         toggle["settled_v"] = float(np.max(np.abs(settled - VOUT_NOMINAL)))
@@ -395,9 +407,9 @@ def toggles_record(options):
                "edge_s": options.edge, "settled_band_v": options.settled,
                "residual_max_v": max(t["residual_v"] for t in toggles),
                "supply_ripple": {"peak_v": RIPPLE_PEAK, "frequency_hz": RIPPLE_HZ}}
-    for direction in ("up", "down"):
+    for direction, key in (("up", "up_to_active"), ("down", "down_to_sleep")):
         chosen = [t for t in toggles if t["direction"] == direction]
-        figures[direction] = {
+        figures[key] = {
             "count": len(chosen),
             "largest_mv": {k: 1e3 * v for k, v in percentiles([t["largest_v"] for t in chosen]).items()},
             "above_max_mv": 1e3 * max(t["above_v"] for t in chosen),
@@ -457,6 +469,7 @@ def step_record(options):
     body = surroundings(load=load) + control(tran, "wrdata step.dat vout")
     runner = open_runner(options)
     ngspice_cpu = simulate(runner, "step", body)
+    regulated_start(runner.data("step.dat"))
     model = step_figures(runner.folder / "step.dat", edges)
     figures = {"edges": edges, "model": model, "transistor": transistor,
                "transistor_record": str(options.transistor),

@@ -57,6 +57,7 @@ def test_clock_drawn_each_cycle_stays_in_its_span():
     (1, 10, 25e6, 1e-3, float("nan"), 1e-9),
     (1, 10, -25e6, 1e-3, 10e-3, 1e-9),
     (1, 10, (50e6, 10e6), 1e-3, 10e-3, 1e-9),
+    (1, 10, "fast", 1e-3, 10e-3, 1e-9),
     (1, 10, 25e6, 1e-3, 10e-3, 20e-9),
     (1, 10, 25e6, 1e-3, 10e-3, 0),
 ])
@@ -171,6 +172,8 @@ def test_toggle_excursions_known_answer():
     assert up["above_v"] == pytest.approx(1e-3, rel=1e-3)
     assert up["below_v"] == pytest.approx(7e-3, rel=1e-3)
     assert down["next_s"] == pytest.approx(250e-6, abs=10e-9)
+    assert down["largest_v"] == pytest.approx(5e-3, rel=1e-3)
+    assert up["largest_v"] == pytest.approx(7e-3, rel=1e-3)
 
 
 def test_toggle_directions_follow_range():
@@ -285,3 +288,10 @@ def test_floor_leaves_out_the_line():
     floor = records.floor_dbv(frequency, spectrum, 100e3)
     assert floor < records.dbv(1e-3) - 30
     assert records.floor_dbv(frequency, spectrum, 200e3) == pytest.approx(floor, abs=3)
+
+
+def test_unregulated_start_fails():
+    assert records.regulated_start({"vout": np.array([0.899, 0.9])}) == pytest.approx(0.899)
+    for start in (-0.0002, 0.85, 0.95):
+        with pytest.raises(records.RecordError, match="not regulated"):
+            records.regulated_start({"vout": np.array([start, 0.9])})
