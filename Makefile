@@ -163,12 +163,13 @@ records: setup
 	  $(MAKE) --no-print-directory records-$$record || status=1; \
 	done; exit $$status
 
-# 25000 cycles of a 25 MHz clock, a level from 1 to 10 mA each, 1 ns edges: 1 ms
+# 1 ms of a 25 MHz clock (25000 cycles), each cycle at a level from 1 to 10 mA with 1 ns edges
 records-ripple: setup
 	$(PYTHON) -m abidingrail.records ripple $(RECORD_OPTIONS) --seed $(LOAD_SEED) --clock 25meg \
 	  --cycles 25000 --low 1m --high 10m --edge 1n
 
-# 120 toggles 51.3 us apart, so that each meets the 100 kHz ripple at another phase
+# The model settles within about 25 us of a toggle. The toggles come 51.3 us apart, so that
+# each meets the 100 kHz ripple at another phase.
 records-toggles: setup
 	$(PYTHON) -m abidingrail.records toggles $(RECORD_OPTIONS) --toggles 120 --spacing 51.3u --edge 10n --load 1m
 

@@ -458,7 +458,7 @@ def step_figures(step_file, edges):
     if step_file.name != "step.dat":
         raise RecordError(f"{step_file}: the load step record must be a step.dat")
     if not step_file.is_file():
-        raise RecordError(f"{step_file}: no such file")
+        raise RecordError(f"{step_file}: no such file; the load_step bench of signoff writes it")
     return dict(load_step(step_file.parent, SimpleNamespace(edges=edges)))
 
 
