@@ -963,34 +963,200 @@ def supply_step_text(runs, pending):
 
 # Behavioural model
 
-def model_section(model_root):
-    """Model against transistors, from the model bench's run.log at each corner."""
+MODEL_PARAMETERS = (
+    ("gm_ea_a", "error amplifier gm, active", 1e6, "uS"),
+    ("go_ea_a", "error amplifier output conductance, active", 1e9, "nS"),
+    ("c_m", "Miller capacitor C_M", 1e12, "pF"),
+    ("r_m", "nulling resistor R_M", 1e-3, "kOhm"),
+    ("gm_buf_a", "gate buffer gm, active", 1e6, "uS"),
+    ("pass_vt", "pass device Vt at zero body bias", 1, "V"),
+    ("pass_n", "pass device slope factor n", 1, ""),
+    ("pass_eta", "pass device body coefficient gmb/gm", 1, ""),
+    ("k0_a", "K at 1 mA, active", 1, ""),
+    ("fk_a", "K's pole, active", 1e-3, "kHz"),
+    ("fc_a", "servo corner, active", 1, "Hz"),
+    ("range_fall", "active legs leaving, time constant", 1e6, "us"),
+    ("range_rise", "active legs joining, time constant", 1e6, "us"),
+)
+MODEL_FAULT = "abidingrail:faults:model_k_wrong_load"
+RECORDS = ("ripple", "toggles", "step")
+
+
+def model_card(path):
+    """The parameters of a model card written by the model bench."""
+    values = {}
+    for line in need_file(path, "the model card").read_text().splitlines():
+        match = re.fullmatch(r"\+ (\w+)=(\S+)", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    if not values:
+        raise DatasheetError(f"{path}: no parameters")
+    return values
+
+
+def read_record(records, record, corner):
+    path = need_file(records / f"{record}_{corner}.json", f"the {record} record at {corner}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error})") from None
+    if data.get("status") not in ("done", "failed"):
+        raise DatasheetError(f"{path}: no status")
+    return data
+
+
+def record_source(data):
+    return f"model at {data['corner']}, `make {data['target']} CORNER={data['corner']}` (card {data['model_card']})"
+
+
+def ripple_rows(records):
+    rows = []
+    for corner in CORNERS:
+        data = read_record(records, "ripple", corner)
+        if data["status"] == "failed":
+            rows.append((corner, f"failed: {data['error']}", "", "", ""))
+            continue
+        figures = data["figures"]
+        spurs = ", ".join(f"{number(spur['frequency_hz'] / 1e6)} MHz {number(spur['level_dbv'])} dBV"
+                          for spur in figures["spurs"][:3])
+        rows.append((corner, f"{number(figures['ripple_100khz']['peak_to_peak_mv'])} mV",
+                     f"{number(figures['vout_min_v'] * 1e3)} to {number(figures['vout_max_v'] * 1e3)} mV",
+                     spurs, f"{number(figures['floor_near_100khz_dbv'])} dBV"))
+    return rows
+
+
+def toggle_rows(records):
+    rows = []
+    for corner in CORNERS:
+        data = read_record(records, "toggles", corner)
+        if data["status"] == "failed":
+            rows.append((corner, f"failed: {data['error']}", "", "", ""))
+            continue
+        figures = data["figures"]
+        for key, label in (("down_to_sleep", "to sleep"), ("up_to_active", "to active")):
+            largest = figures[key]["largest_mv"]
+            rows.append((corner, label, str(figures[key]["count"]),
+                         f"{number(largest['p0'])} / {number(largest['p50'])} / {number(largest['p90'])}",
+                         f"{number(largest['p100'])} mV"))
+    return rows
+
+
+def step_rows(records):
+    rows = []
+    for corner in CORNERS:
+        data = read_record(records, "step", corner)
+        if data["status"] == "failed":
+            rows.append((corner, f"failed: {data['error']}", "", ""))
+            continue
+        figures = data["figures"]
+        rows.append((corner, f"{number(figures['model']['dv_edge1_mv'])} / {number(figures['model']['dv_edge2_mv'])} mV",
+                     f"{number(figures['transistor']['dv_edge1_mv'])} / "
+                     f"{number(figures['transistor']['dv_edge2_mv'])} mV",
+                     f"{number(figures['model']['settle_max_us'])} / {number(figures['transistor']['settle_max_us'])} us"))
+    return rows
+
+
+def copy_record_plot(records, record, scratch):
+    source = need_file(records / f"{record}_tt.png", f"the {record} record's plot at tt")
+    if source.stat().st_size > PLOT_LIMIT_BYTES:
+        raise DatasheetError(f"{source}: {source.stat().st_size} bytes, more than {PLOT_LIMIT_BYTES}")
+    shutil.copy(source, scratch / f"model_{record}.png")
+    return f"![model {record}](datasheet/model_{record}.png)"
+
+
+def model_section(model_root, scratch, pending):
+    """The model against the transistors, its parameters and its long records."""
     model_root = Path(model_root)
     if not model_root.is_dir():
         raise DatasheetError(f"{model_root}: no such folder (the behavioural model's runs, made by make model)")
     bench = need_folder(model_root / "bench" / "spec" / "model", "the model bench's runs")
+    records = need_folder(model_root / "records", "the long records on the model")
     rows = []
     errors = []
+    cards = {}
     for corner in CORNERS:
         folder = need_folder(bench / corner, f"the model bench at {corner}")
         figures = read_figures(folder)
+        cards[corner] = model_card(folder / "model.spice")
         errors.append(f"{number(figures[MODEL_ERROR], 2)} dB at {corner}")
         for label, model_name, transistor_name in MODEL_FIGURES:
             rows.append((corner, label, f"{number(figures[model_name])} dB", f"{number(figures[transistor_name])} dB"))
+    parameters = []
+    for name, about, scale, unit in MODEL_PARAMETERS:
+        for corner in CORNERS:
+            if name not in cards[corner]:
+                raise DatasheetError(f"the model card at {corner} has no {name}")
+        parameters.append((f"`{name}`", about, *(f"{number(cards[corner][name] * scale)} {unit}".strip()
+                                                   for corner in CORNERS)))
+    fault = pending.get(MODEL_FAULT)
+    fault_text = ("The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is "
+                  f"{'not caught: ' + fault if fault else 'caught by model_psrr'}.")
+
+    first = read_record(records, "ripple", "tt")
+    toggles = read_record(records, "toggles", "tt")
+    step = read_record(records, "step", "tt")
     return f"""## Behavioural model
 
-The Verilog-A model takes its parameters from block runs at each corner and is compared with the
-transistors on PSRR. Its error at 100 kHz is {', '.join(errors)}.
+model/abidingrail.va writes the regulator as its equations, and the model bench (`signoff sim
+signoff/abidingrail.toml model`, run by `make model` at every corner) takes its parameters from block
+runs at the same corner, with the drawn blocks extracted, then runs the model and the transistors in the
+same surroundings. Its error at 100 kHz, the row model_psrr (at most 3 dB), is {', '.join(errors)}.
 
 {markdown_table(("corner", "PSRR at", "model", "transistors"), rows)}
 
-Source: model at {', '.join(CORNERS)}, from the model bench in {bench}."""
+Source: model and core extracted at {', '.join(CORNERS)}, from the model bench in {bench}.
+
+{fault_text}
+
+Some of the fitted parameters:
+
+{markdown_table(("parameter", "meaning", *CORNERS), parameters)}
+
+Source: the model cards written by the model bench in {bench}.
+
+### Long records on the model
+
+These records are too long for transistors in CI. `make model` runs each at every corner after the model
+bench.
+
+Ripple spectrum under a digital load: a seeded pseudo-random load of 1 to 10 mA, a new level every cycle
+of a 25 MHz clock with 1 ns edges, for 1 ms, with 10 mV peak of 100 kHz ripple on VIN, active range.
+The largest spurs of the output come from the load's own spectrum between 3 and 9 MHz and from the clock's
+harmonics. The output swings by the figures below because 1 ns load edges are far faster than the loop.
+
+{markdown_table(("corner", "VOUT ripple at 100 kHz, peak to peak", "VOUT range", "three largest spurs", "floor near 100 kHz"), ripple_rows(records))}
+
+{copy_record_plot(records, "ripple", scratch)}
+
+Source: {record_source(first)}, and the same at slow and fast.
+
+Range changes: {toggles['figures']['count']} toggles of RANGE under a 1 mA load, {number(toggles['figures']['spacing_s'] * 1e6)} us apart,
+with 10 mV peak of 100 kHz ripple on VIN. The table gives the largest excursion from 0.90 V after each
+toggle (lowest, median and 90th percentile over the toggles, then the largest). The model moves far less
+than the transistors at a range change (the range_change row above, 113 to 144 mV): it switches each
+block's parameters smoothly and does not have the charge that the gate buffer's switches and the bias lines
+kick into the loop, so these figures understate the range change and serve only to show the spread
+that the ripple's phase adds.
+
+{markdown_table(("corner", "toggle", "count", "lowest / median / 90 %", "largest"), toggle_rows(records))}
+
+{copy_record_plot(records, "toggles", scratch)}
+
+Source: {record_source(toggles)}, and the same at slow and fast.
+
+The model against the transistors on the load step of 0.5 to 10 mA with 1 us edges (edge 1 / edge 2):
+
+{markdown_table(("corner", "model", "transistors, core extracted", "settling, model / transistors"), step_rows(records))}
+
+{copy_record_plot(records, "step", scratch)}
+
+Source: {record_source(step)}, against the load_step run of the sign-off run at the same corner."""
 
 
-def model_text(runs, pending):
+def model_text(runs, pending, scratch):
     if "model" in pending:
         return f"## Behavioural model\n\nNot built: {pending['model']} (signoff/pending)."
-    return model_section(runs.model)
+    return model_section(runs.model, scratch, pending)
 
 
 # What is open
@@ -1055,7 +1221,7 @@ def write(options):
             quiescent_section(runs, rows),
             curves_section(runs, scratch, out, doc),
             recorded_section(runs, pending),
-            model_text(runs, pending),
+            model_text(runs, pending, scratch),
             open_section(rows, pending, corners),
             layout_section(doc),
         ]

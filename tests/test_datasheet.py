@@ -157,10 +157,34 @@ def test_run_without_log_fails(tmp_path):
 
 def test_missing_model_folder_fails_naming_it(tmp_path):
     with pytest.raises(DatasheetError, match=r"model: no such folder \(the behavioural model's runs"):
-        model_section(tmp_path / "model")
+        model_section(tmp_path / "model", tmp_path, {})
 
 
-def test_model_figures_per_corner():
-    text = model_section(CASE / "model")
+def test_model_figures_per_corner(tmp_path):
+    text = model_section(CASE / "model", tmp_path, {})
     assert "1.0 dB at tt, 2.5 dB at slow, 1.0 dB at fast" in text
     assert "| slow | 100 kHz | 40.5 dB | 41.5 dB |" in text
+    assert "| `c_m` | Miller capacitor C_M | 2.70 pF | 2.70 pF | 2.70 pF |" in text
+    assert "caught by model_psrr" in text
+    assert sorted(path.name for path in tmp_path.glob("*.png")) == [
+        "model_ripple.png", "model_step.png", "model_toggles.png"]
+
+
+def test_model_records_in_the_datasheet(tmp_path):
+    text = model_section(CASE / "model", tmp_path, {"abidingrail:faults:model_k_wrong_load": "it moves 0.3 dB"})
+    assert "| tt | 0.171 mV | 716 to 1080 mV |" in text
+    assert "| tt | to sleep | 60 | 16.0 / 16.6 / 17.2 | 17.2 mV |" in text
+    assert "| slow | failed: no model card |" in text
+    assert "| tt | 24.2 / 32.6 mV | 28.6 / 35.5 mV | 0.0840 / 0.0730 us |" in text
+    assert "not caught: it moves 0.3 dB" in text
+
+
+def test_model_record_missing_or_garbled_fails(tmp_path):
+    model = tmp_path / "model"
+    shutil.copytree(CASE / "model", model)
+    (model / "records" / "step_fast.json").unlink()
+    with pytest.raises(DatasheetError, match=r"step_fast\.json: no such file"):
+        model_section(model, tmp_path, {})
+    (model / "records" / "step_fast.json").write_text("{not json")
+    with pytest.raises(DatasheetError, match="not JSON"):
+        model_section(model, tmp_path, {})
