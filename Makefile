@@ -60,7 +60,7 @@ sim: layout
 # the datasheet carries at every corner
 corners: layout
 	signoff run $(CONFIG)
-	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change --corner tt,slow,fast \
+	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change supply_step --corner tt,slow,fast \
 	  --samples 0 --out $(BUILD)/corners
 
 signoff: corners

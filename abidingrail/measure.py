@@ -150,6 +150,48 @@ def step_excursion(time, v, t_start, t_end, before):
     return float(np.max(np.abs(v - before)))
 
 
+def mean_level(time, v, t_start, t_end):
+    """Time average of v between t_start and t_end."""
+    time = _scale(time, "time")
+    v = _trace(v, time, "v").astype(float)
+    _inside(time, t_start, t_end)
+    time, v = window(time, v, t_start, t_end)
+    return float(np.sum(np.diff(time) * (v[1:] + v[:-1]) / 2) / (t_end - t_start))
+
+
+def extremes(time, v, t_start, t_end):
+    """Lowest and highest v between t_start and t_end."""
+    time = _scale(time, "time")
+    v = _trace(v, time, "v").astype(float)
+    _inside(time, t_start, t_end)
+    _, v = window(time, v, t_start, t_end)
+    return float(np.min(v)), float(np.max(v))
+
+
+def recovery_time(time, v, t_start, t_end, band, tail=0.1):
+    """Time from t_start until v stays within band of its settled value.
+
+    The settled value is the mean of the window's last tail fraction. A trace
+    still moving there would count as settled just before it, so the recovery
+    must leave a settled stretch at least as long as itself.
+    """
+    time = _scale(time, "time")
+    v = _trace(v, time, "v").astype(float)
+    _inside(time, t_start, t_end)
+    if not 0 < tail < 0.5:
+        raise MeasureError(f"tail must be between 0 and 0.5 of the window, got {tail:g}")
+
+    settled = mean_level(time, v, t_end - tail * (t_end - t_start), t_end)
+    time, v = window(time, v, t_start, t_end)
+    recovery = settling_time(time, v, t_start, settled, band)
+    if recovery > (t_end - t_start) / 2:
+        raise MeasureError(
+            f"recovers {recovery * 1e6:.4g} us into a {(t_end - t_start) * 1e6:.4g} us window, "
+            "too late to trust the settled value"
+        )
+    return recovery
+
+
 def window(time, v, t_start, t_end):
     """Samples between t_start and t_end, with both ends interpolated in."""
     inside = (time > t_start) & (time < t_end)
@@ -158,6 +200,13 @@ def window(time, v, t_start, t_end):
         np.concatenate(([t_start], time[inside], [t_end])),
         np.concatenate(([ends[0]], v[inside], [ends[1]])),
     )
+
+
+def _inside(time, t_start, t_end):
+    if not time[0] <= t_start < t_end <= time[-1]:
+        raise MeasureError(
+            f"window {t_start:g} to {t_end:g} s is not inside the record ({time[0]:g} to {time[-1]:g} s)"
+        )
 
 
 def _scale(values, name):

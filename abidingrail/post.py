@@ -10,9 +10,12 @@ import numpy as np
 
 from abidingrail.measure import (
     MeasureError,
+    extremes,
     loop_gain_tian,
+    mean_level,
     phase_margin_deg,
     psrr_db,
+    recovery_time,
     settling_time,
     step_excursion,
     window,
@@ -22,6 +25,14 @@ from abidingrail.wrdata import DataError, read_wrdata
 
 class PostError(Exception):
     """A bench folder or option that the post script cannot use."""
+
+
+class FiguresMissed(MeasureError):
+    """Some figures could not be measured. The rest are kept, to be printed beside the failure."""
+
+    def __init__(self, figures, failures):
+        super().__init__("; ".join(failures))
+        self.figures = figures
 
 
 def signoff_dir():
@@ -328,6 +339,91 @@ def load_step(folder, options):
     return figures
 
 
+# Supply step
+#
+# Each step is named from the record by the way VIN moved and by how far, in
+# whole millivolts (up20, down50), so the same bench serves every corner
+# whatever the order of its steps. The well is followed as its drop below the
+# source, VIN - WELL, and its settled value is the mean of the hold's last
+# tenth.
+
+SETTLED_TAIL = 0.1
+SMALLEST_STEP = 1e-3
+
+
+def supply_step(folder, options):
+    edges = parse_edges(options.edges)
+    band = si_value(options.band)
+    if band <= 0:
+        raise PostError(f"--band must be positive, got {options.band}")
+    expected = [name.strip() for name in (options.expect or "").split(",") if name.strip()]
+    if not expected:
+        raise PostError("--expect is required, as the steps that the deck makes, e.g. up20,down20")
+
+    path = folder / "supply.dat"
+    data = read_wrdata(path)
+    for name in ("time", "vin", "vout", "well"):
+        if name not in data:
+            raise DataError(f"{path}: no vector '{name}'")
+        if np.iscomplexobj(data[name]):
+            raise DataError(f"{path}: '{name}' is complex")
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+    drop = vin - data["well"]
+
+    windows = []
+    for index, (start, end) in enumerate(edges):
+        stop = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        if start - LEAD_TIME < time[0]:
+            raise PostError(f"edge at {start:g} s leaves no {LEAD_TIME:g} s before it in the record")
+        if end >= stop - TIME_RESOLUTION:
+            raise PostError(f"edge {start:g} to {end:g} s leaves no time to recover before {stop:g} s")
+
+        tail_start = stop - SETTLED_TAIL * (stop - end)
+        change = mean_level(time, vin, tail_start, stop) - mean_level(time, vin, start - LEAD_TIME, start)
+        if abs(change) < SMALLEST_STEP:
+            raise MeasureError(f"VIN moves by {change * 1e3:.3g} mV across the edge at {start:g} s, not a step")
+        windows.append((f"{'up' if change > 0 else 'down'}{round(abs(change) * 1e3)}", start, end, stop))
+
+    labels = [label for label, *_ in windows]
+    if sorted(labels) != sorted(expected):
+        raise PostError(f"the record's steps are {', '.join(labels)}, expected {', '.join(expected)}")
+
+    steps = []
+    failures = []
+    for label, start, end, stop in windows:
+        drop_before = mean_level(time, drop, start - LEAD_TIME, start)
+        vout_before = mean_level(time, vout, start - LEAD_TIME, start)
+        lowest, highest = extremes(time, drop, start, stop)
+        step = {
+            "well_excursion": step_excursion(time, drop, start, stop, drop_before),
+            "well_below_source_v": highest,
+            "ff_headroom_v": lowest,
+            "vout_excursion_mv": step_excursion(time, vout, start, stop, vout_before) * 1e3,
+        }
+        try:
+            step["well_recovery_us"] = recovery_time(time, drop, end, stop, band, SETTLED_TAIL) * 1e6
+        except MeasureError as error:
+            failures.append(f"well_recovery_us_{label}: the well does not recover: {error}")
+        steps.append((label, step))
+
+    figures = [(f"{name}_{label}", value) for label, step in steps for name, value in step.items()]
+    worst = (
+        ("well_excursion_max", "well_excursion", max),
+        ("well_below_source_max_v", "well_below_source_v", max),
+        ("ff_headroom_min_v", "ff_headroom_v", min),
+        ("vout_excursion_max_mv", "vout_excursion_mv", max),
+        ("well_recovery_max_us", "well_recovery_us", max),
+    )
+    for name, figure, pick in worst:
+        if all(figure in step for _, step in steps):
+            figures.append((name, pick(step[figure] for _, step in steps)))
+        else:
+            failures.append(f"{name}: not every step recovered")
+    if failures:
+        raise FiguresMissed(figures, failures)
+    return figures
+
+
 # Command line
 
 BENCHES = {
@@ -337,6 +433,7 @@ BENCHES = {
     "ff_loop": named_loops,
     "level_loop": named_loops,
     "load_step": load_step,
+    "supply_step": supply_step,
 }
 
 
@@ -345,14 +442,21 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
     for name in BENCHES:
         bench = benches.add_parser(name)
-        if name == "load_step":
-            bench.add_argument("--edges", required=True, help="start:end of each load edge, e.g. 20u:21u,40u:41u")
+        if name in ("load_step", "supply_step"):
+            bench.add_argument("--edges", required=True, help="start:end of each edge, e.g. 20u:21u,40u:41u")
         if name in ("loop_gain", "ff_loop", "level_loop"):
             bench.add_argument("--expect", help="the loops that the deck writes, e.g. active_10m,sleep_1m")
+        if name == "supply_step":
+            bench.add_argument("--band", required=True, help="recovery band of VIN - WELL, e.g. 5m")
+            bench.add_argument("--expect", required=True, help="the steps that the deck makes, e.g. up20,down20")
     options = parser.parse_args(argv)
 
+    missed = None
     try:
-        figures = BENCHES[options.bench](signoff_dir(), options)
+        try:
+            figures = BENCHES[options.bench](signoff_dir(), options)
+        except FiguresMissed as error:
+            figures, missed = error.figures, error
         names = [name for name, _ in figures]
         if len(set(names)) != len(names):
             raise PostError(f"figure names repeat: {', '.join(sorted(set(n for n in names if names.count(n) > 1)))}")
@@ -363,8 +467,12 @@ def main(argv=None):
         print(f"post {options.bench}: {error}", file=sys.stderr)
         return 1
 
+    # The figures that were measured are printed even when others failed, and the run still fails.
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    if missed is not None:
+        print(f"post {options.bench}: {missed}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,10 +4,13 @@ import pytest
 from abidingrail.measure import (
     Margin,
     MeasureError,
+    extremes,
     loop_gain_tian,
     loop_gain_voltage,
+    mean_level,
     phase_margin_deg,
     psrr_db,
+    recovery_time,
     settling_time,
     step_excursion,
 )
@@ -280,3 +283,91 @@ def test_excursion_of_load_steps(simulate):
         step_excursion(time, vout, 40e-6, 20e-6, 0.995)
     with pytest.raises(MeasureError, match="not inside"):
         step_excursion(time, vout, 50e-6, 70e-6, 0.995)
+
+
+# Levels and recovery
+
+def test_mean_level_of_a_ramp_and_a_step():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    ramp = np.array([0.0, 1.0, 2.0, 3.0])
+    assert mean_level(time, ramp, 0.0, 3.0) == pytest.approx(1.5)
+    assert mean_level(time, ramp, 0.5, 1.5) == pytest.approx(1.0)
+    assert mean_level(time, 2 * ramp, 0.5, 1.5) == pytest.approx(2.0)
+    assert mean_level(time, -ramp, 2.0, 3.0) == pytest.approx(-2.5)
+
+    # a quarter of the window at 1, the rest at 0
+    step = np.array([0.0, 0.0, 1.0, 1.0])
+    time = np.array([0.0, 3.0, 3.0 + 1e-9, 4.0])
+    assert mean_level(time, step, 0.0, 4.0) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_mean_level_fails_outside_the_record():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="not inside"):
+        mean_level(time, time, 1.0, 3.0)
+    with pytest.raises(MeasureError, match="not inside"):
+        mean_level(time, time, 1.5, 0.5)
+    with pytest.raises(MeasureError, match="points"):
+        mean_level(time, time[:2], 0.0, 1.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        mean_level(time, np.array([0.0, np.nan, 1.0]), 0.0, 1.0)
+
+
+def test_extremes_of_load_steps(simulate):
+    data = read_wrdata(simulate("load_step.sp") / "step.dat")
+    time, vout = data["time"], data["vout"]
+    low, high = extremes(time, vout, 20e-6, 40e-6)
+    assert low == pytest.approx(0.900, abs=2e-4)
+    assert high == pytest.approx(0.995, abs=1e-6)
+    low, high = extremes(time, vout, 40e-6, 60e-6)
+    assert low == pytest.approx(0.900, abs=2e-4)
+    assert high == pytest.approx(0.950, abs=2e-4)
+
+    # window ends are interpolated, so a window inside the first ramp sees only part of it
+    low, high = extremes(time, vout, 20e-6, 20.5e-6)
+    assert 0.98 < low < 0.99
+    with pytest.raises(MeasureError, match="not inside"):
+        extremes(time, vout, 50e-6, 70e-6)
+
+
+@pytest.mark.parametrize("start, end", [(0.1, 1.0), (1.0, 0.1)])
+def test_recovery_of_rc_step(simulate, start, end):
+    data = read_wrdata(simulate("rc_step.sp", v0=start, v1=end) / "step.dat")
+    time, vout = data["time"], data["vout"]
+    band = 0.01 * abs(end - start)
+    measured = recovery_time(time, vout, 10.001e-6, 40e-6, band)
+    assert measured == pytest.approx(1e-6 * np.log(1 / 0.01), rel=0.002)
+
+    # half the band takes exactly one time constant times ln 2 longer
+    halved = recovery_time(time, vout, 10.001e-6, 40e-6, band / 2)
+    assert halved - measured == pytest.approx(1e-6 * np.log(2), rel=0.005)
+
+
+def test_recovery_is_taken_from_the_given_start(simulate):
+    data = read_wrdata(simulate("rc_step.sp") / "step.dat")
+    time, vout = data["time"], data["vout"]
+    early = recovery_time(time, vout, 5e-6, 40e-6, 0.009)
+    late = recovery_time(time, vout, 10.001e-6, 40e-6, 0.009)
+    assert early - late == pytest.approx(5.001e-6, rel=1e-3)
+
+
+def test_recovery_fails_when_never_recovered_or_too_late(simulate):
+    data = read_wrdata(simulate("rc_step.sp") / "step.dat")
+    time, vout = data["time"], data["vout"]
+
+    # the record stops 1.5 time constants after the step, before the 1 % band
+    kept = time < 11.5e-6
+    with pytest.raises(MeasureError, match="not settled"):
+        recovery_time(time[kept], vout[kept], 10.001e-6, time[kept][-1], 0.009)
+
+    # 4.6 us into a 6 us window leaves too short a settled stretch
+    with pytest.raises(MeasureError, match="too late"):
+        recovery_time(time, vout, 10.001e-6, 16e-6, 0.009)
+    assert recovery_time(time, vout, 10.001e-6, 20e-6, 0.009) == pytest.approx(4.605e-6, rel=0.002)
+
+    with pytest.raises(MeasureError, match="not inside"):
+        recovery_time(time, vout, 10e-6, 50e-6, 0.009)
+    with pytest.raises(MeasureError, match="band"):
+        recovery_time(time, vout, 10e-6, 40e-6, 0.0)
+    with pytest.raises(MeasureError, match="tail"):
+        recovery_time(time, vout, 10e-6, 40e-6, 0.009, tail=0.5)

@@ -387,3 +387,161 @@ def test_load_step_bad_data_fails(tmp_path, post, text, message):
         (tmp_path / "step.dat").write_text(text)
     result, figures = post("load_step", tmp_path, "--edges", "20u:21u")
     assert_failed(result, figures, message)
+
+
+# Supply step
+
+SUPPLY_EDGES = "20u:21u,120u:121u,220u:221u,320u:321u"
+SUPPLY_TAU = 10e-6
+SUPPLY_VOUT_TAU = 2e-6
+
+
+def high_pass_peak(step, tau):
+    """Peak of a one-pole high pass driven by a ramp of height step over one edge."""
+    return abs(step) * tau / EDGE * (1 - np.exp(-EDGE / tau))
+
+
+def supply_step_expected(step, gain, band):
+    """Figures of one step of the high-pass supply-step deck (drop = 0.2 V - gain * VIN high-passed)."""
+    excursion = gain * high_pass_peak(step, SUPPLY_TAU)
+    return {
+        "well_excursion": excursion,
+        "well_below_source_v": 0.2 + (excursion if step < 0 else 0),
+        "ff_headroom_v": 0.2 - (excursion if step > 0 else 0),
+        "vout_excursion_mv": 0.5 * high_pass_peak(step, SUPPLY_VOUT_TAU) * 1e3,
+        "well_recovery_us": SUPPLY_TAU * np.log(excursion / band) * 1e6,
+    }
+
+
+def supply_step_post(post, folder, band="5m", expect="up20,down20,up50,down50", edges=SUPPLY_EDGES):
+    return post("supply_step", folder, "--edges", edges, "--band", band, "--expect", expect)
+
+
+def step_label(step):
+    return f"{'up' if step > 0 else 'down'}{round(abs(step) * 1e3)}"
+
+
+@pytest.mark.parametrize(
+    "steps",
+    [(20e-3, -20e-3, 50e-3, -50e-3), (-50e-3, 50e-3, -20e-3, 20e-3), (-20e-3, 20e-3, -50e-3, 50e-3)],
+)
+@pytest.mark.parametrize("gain, band", [(4, 5e-3), (8, 5e-3), (4, 2.5e-3)])
+def test_supply_step_figures(simulate, post, steps, gain, band):
+    params = {f"d{index + 1}": step for index, step in enumerate(steps)}
+    folder = simulate("supply_step.sp", gain=gain, **params)
+
+    result, figures = supply_step_post(post, folder, band=f"{band * 1e3:g}m")
+    assert result.returncode == 0, result.stderr
+    assert len(figures) == 25
+    by_step = {}
+    for step in steps:
+        label = step_label(step)
+        by_step[label] = supply_step_expected(step, gain, band)
+        for name, value in by_step[label].items():
+            tolerance = 0.1 if name == "well_recovery_us" else 1e-3
+            assert figures[f"{name}_{label}"] == pytest.approx(value, rel=0.003, abs=tolerance * 1e-2), name
+
+    assert figures["well_excursion_max"] == pytest.approx(gain * high_pass_peak(50e-3, SUPPLY_TAU), rel=0.003)
+    assert figures["well_below_source_max_v"] == pytest.approx(by_step["down50"]["well_below_source_v"], rel=0.003)
+    assert figures["ff_headroom_min_v"] == pytest.approx(by_step["up50"]["ff_headroom_v"], rel=0.003, abs=1e-5)
+    assert figures["vout_excursion_max_mv"] == pytest.approx(by_step["up50"]["vout_excursion_mv"], rel=0.003)
+    assert figures["well_recovery_max_us"] == pytest.approx(by_step["up50"]["well_recovery_us"], abs=0.1)
+    assert figures["well_recovery_max_us"] > figures["well_recovery_us_down20"] + 5
+
+
+def test_supply_step_signs_follow_the_well(simulate, post):
+    # a well that moves with the supply's steps instead of against them swaps headroom and forward bias
+    folder = simulate("supply_step.sp", gain=-4)
+    result, figures = supply_step_post(post, folder)
+    assert result.returncode == 0, result.stderr
+    excursion = 4 * high_pass_peak(50e-3, SUPPLY_TAU)
+    assert figures["well_below_source_v_up50"] == pytest.approx(0.2 + excursion, rel=0.003)
+    assert figures["ff_headroom_v_down50"] == pytest.approx(0.2 - excursion, rel=0.003, abs=1e-5)
+    assert figures["well_below_source_v_down50"] == pytest.approx(0.2, abs=1e-4)
+
+
+def test_supply_step_recovery_is_taken_from_the_edge_end(simulate, post):
+    # Giving each edge as a point at its start adds the 1 us ramp to every recovery.
+    folder = simulate("supply_step.sp")
+    result, figures = supply_step_post(post, folder)
+    assert result.returncode == 0, result.stderr
+    result, early = supply_step_post(post, folder, edges="20u:20.001u,120u:120.001u,220u:220.001u,320u:320.001u")
+    assert result.returncode == 0, result.stderr
+    for label in ("up20", "down20", "up50", "down50"):
+        assert early[f"well_recovery_us_{label}"] - figures[f"well_recovery_us_{label}"] == pytest.approx(1, abs=0.01)
+        assert early[f"well_excursion_{label}"] == pytest.approx(figures[f"well_excursion_{label}"], rel=1e-3)
+
+
+def test_supply_step_labels_come_from_the_record(simulate, post):
+    folder = simulate("supply_step.sp", d1="30m", d2="-30m")
+    result, figures = supply_step_post(post, folder)
+    assert_failed(result, figures, "steps are up30, down30, up50, down50")
+
+    result, figures = supply_step_post(post, folder, expect="up30,down30,up50,down50")
+    assert result.returncode == 0, result.stderr
+    assert figures["well_excursion_up30"] == pytest.approx(4 * high_pass_peak(30e-3, SUPPLY_TAU), rel=0.003)
+
+
+def test_supply_step_edge_without_a_step_fails(simulate, post):
+    folder = simulate("supply_step.sp")
+    result, figures = supply_step_post(post, folder, edges="20u:21u,120u:121u,170u:171u,220u:221u,320u:321u")
+    assert_failed(result, figures, "not a step")
+
+
+def test_supply_step_slow_recovery_fails_that_figure(simulate, post, tmp_path):
+    # tau = 30 us takes about 110 us to recover from a 50 mV step, longer than each 99 us hold
+    folder = simulate("supply_step.sp", tau="30u")
+    result, figures = supply_step_post(post, folder)
+    assert result.returncode != 0
+    assert "well_recovery_us_up50: the well does not recover" in result.stderr
+    assert "well_recovery_max_us: not every step recovered" in result.stderr
+    assert not any(name.startswith("well_recovery") for name in figures)
+    assert figures["well_excursion_up50"] == pytest.approx(4 * high_pass_peak(50e-3, 30e-6), rel=0.003)
+    assert len(figures) == 20
+
+    # the last hold cut 10 us after its edge: every figure but that recovery is measured
+    lines = (simulate("supply_step.sp") / "supply.dat").read_text().splitlines(keepends=True)
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= 331e-6]
+    (tmp_path / "supply.dat").write_text(lines[0] + "".join(kept))
+    result, figures = supply_step_post(post, tmp_path)
+    assert result.returncode != 0
+    assert "well_recovery_us_down50: the well does not recover" in result.stderr
+    assert "well_recovery_us_up50" not in result.stderr
+    assert set(name for name in figures if name.startswith("well_recovery")) == {
+        "well_recovery_us_up20", "well_recovery_us_down20", "well_recovery_us_up50"
+    }
+    assert len(figures) == 23
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        (("--edges", SUPPLY_EDGES, "--band", "0", "--expect", "up20"), "band must be positive"),
+        (("--edges", SUPPLY_EDGES, "--band", "5x", "--expect", "up20"), "not a number"),
+        (("--edges", SUPPLY_EDGES, "--band", "5m", "--expect", ""), "--expect is required"),
+        (("--edges", "21u:20u", "--band", "5m", "--expect", "up20"), "ends before it starts"),
+        (("--edges", "0.5u:1u", "--band", "5m", "--expect", "up20"), "before it"),
+        (("--edges", SUPPLY_EDGES),  "required"),
+    ],
+)
+def test_supply_step_bad_options_fail(simulate, post, options, message):
+    result, figures = post("supply_step", simulate("supply_step.sp"), *options)
+    assert_failed(result, figures, message)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "no such file"),
+        ("", "empty"),
+        (" time vin vout\n 0 1.2 0.9\n 1e-6 1.2 0.9\n", "no vector 'well'"),
+        (" time vin vout well\n 0 1.2 0.9 1.0\n 1e-6 1.2 0.9 1,0\n", "not a number"),
+        (" time vin vout well\n 0 1.2 0.9 1.0\n 1e-6 1.2 0.9\n", "fields"),
+        (" time vin vin vout well\n 0 1.2 0 0.9 1.0\n 1e-6 1.2 0 0.9 1.0\n", "complex"),
+    ],
+)
+def test_supply_step_bad_data_fails(tmp_path, post, text, message):
+    if text is not None:
+        (tmp_path / "supply.dat").write_text(text)
+    result, figures = supply_step_post(post, tmp_path)
+    assert_failed(result, figures, message)
