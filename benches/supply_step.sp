@@ -6,7 +6,7 @@
 .param base={min(vdd, 1.27)}
 * Each step but the last is held 25 ms, two and a half times the slowest recovery seen (9.7 ms
 * after up50 at ss). The last is held 1 ms only, because a 50 mV drop starts a 2.2 MHz
-* oscillation at every corner, which costs about 7 minutes of CPU per millisecond.
+* oscillation at every corner, which costs 5 to 7 minutes of CPU per millisecond.
 .param hold=25m
 .param t1=0.1m
 .param t2={t1+hold}
