@@ -207,6 +207,9 @@ class Figures:
     def names(self, pattern):
         return sorted(name for name in self.found if re.fullmatch(pattern, name))
 
+    def has(self, name):
+        return name in self.found
+
 
 def extracted_blocks(folder):
     """Blocks that a run simulated from their layouts, from its cells.spice."""
@@ -359,6 +362,7 @@ class Runs:
         self.corners = need_folder(options.corners, "the recorded runs of make corners")
         self.waves = need_folder(options.waves, "the start-up and load-step waveforms")
         self.model = Path(options.model)
+        self.supply_step = Path(options.supply_step)
         report = need_file(self.signoff / "report.json", "the sign-off run's report")
         try:
             self.verdict = json.loads(report.read_text())["verdict"]
@@ -942,8 +946,11 @@ and heaviest load.
 {caption(runs, runs.corners, 'ea_window', CORNERS)}"""
 
 
+SUPPLY_STEPS = (("up20", "+20 mV"), ("down20", "-20 mV"), ("up50", "+50 mV"), ("down50", "-50 mV"))
+
+
 def supply_step_text(runs, pending):
-    folder = runs.corners / "spec" / "supply_step"
+    folder = runs.supply_step / "spec" / "supply_step"
     if not folder.is_dir():
         if "supply_step" in pending:
             return f"Not measured: {pending['supply_step']} (signoff/pending)."
@@ -951,14 +958,22 @@ def supply_step_text(runs, pending):
 
     rows = []
     for corner in CORNERS:
-        figures = read_figures(run_folder(runs.corners, "supply_step", corner))
-        rows.append((corner, f"{number(figures['well_excursion_max'])} V",
-                     f"{number(figures['vout_excursion_max_mv'])} mV", f"{number(figures['well_recovery_max_us'])} us"))
-    return f"""VIN steps by 20 and 50 mV both ways with 1 us edges, active range.
+        figures = read_figures(run_folder(runs.supply_step, "supply_step", corner))
+        for step, label in SUPPLY_STEPS:
+            recovery = (f"{number(figures[f'well_recovery_us_{step}'] / 1e3)} ms"
+                        if figures.has(f"well_recovery_us_{step}") else "none within the record")
+            rows.append((corner, label, f"{number(figures[f'well_excursion_{step}'])} V",
+                         f"{number(figures[f'well_below_source_v_{step}'])} V",
+                         f"{number(figures[f'ff_headroom_v_{step}'])} V",
+                         f"{number(figures[f'vout_excursion_mv_{step}'])} mV", recovery))
+    return f"""VIN steps by 20 and 50 mV both ways with 1 us edges, active range, 10 mA, each held 25 ms (from
+1.27 V at the fast corner, so that VIN stays inside 1.15 to 1.32 V). The well's excursion is how far
+VIN - WELL moves from its value before the step, and its recovery is the time until VIN - WELL stays
+within 5 mV of its settled value.
 
-{markdown_table(("corner", "largest well excursion", "largest VOUT excursion", "longest well recovery"), rows)}
+{markdown_table(("corner", "step", "well excursion", "VIN - WELL, largest", "VIN - WELL, smallest", "VOUT excursion", "well recovery"), rows)}
 
-{caption(runs, runs.corners, 'supply_step', CORNERS)}"""
+{caption(runs, runs.supply_step, 'supply_step', CORNERS)}"""
 
 
 # Behavioural model
@@ -1241,6 +1256,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="build/corners", help="the recorded runs of make corners")
     parser.add_argument("--waves", help="runs with the start-up and load-step waveforms (default: --signoff)")
     parser.add_argument("--model", default="build/model", help="the behavioural model's runs")
+    parser.add_argument("--supply-step", default="build/supply_step", help="the supply_step runs of make corners")
     parser.add_argument("--limits", default="signoff/abidingrail.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--doc", default="doc/datasheet.md")

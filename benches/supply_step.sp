@@ -4,9 +4,8 @@
 * The steps start from the corner's supply, except at the fast corner's 1.32 V, where they start
 * from 1.27 V so that VIN stays within 1.15 to 1.32 V.
 .param base={min(vdd, 1.27)}
-* Each step but the last is held 25 ms, two and a half times the slowest recovery seen (9.7 ms
-* after up50 at ss). The last is held 1 ms only, because a 50 mV drop starts a 2.2 MHz
-* oscillation at every corner, which costs 5 to 7 minutes of CPU per millisecond.
+* Each step is held 25 ms, two and a half times the slowest recovery seen (9.7 ms after up50
+* at ss).
 .param hold=25m
 .param t1=0.1m
 .param t2={t1+hold}
@@ -36,8 +35,8 @@ set wr_vecnames
 option numdgt=7
 save vin vout xdut.well
 op
-* the edges are repeated in the post script, and the end is t4 + 1 ms
-tran 1u 76.1m 0 10u
+* the edges are repeated in the post script, and the end is t4 + 25 ms
+tran 1u 100.1m 0 10u
 let well = v(xdut.well)
 wrdata supply.dat vin vout well
 .endc

@@ -37,8 +37,8 @@ ROWS = [
      *(mos(f"xcl{index}", "d") for index in range(1, 9)), tap("VSS"),
      mos("xeld", "s"), mos("xelo", "s"), tap("VSS")],
 
-    # Miller network
-    [cap("xcc", "down"), res("xrz", "bottom", count=12)],
+    # Miller network and the lower clamp's capacitor
+    [cap("xcc", "down"), res("xrz", "bottom", count=12), cap("xccl", "down")],
 ]
 
 # The gain network's tap sees about 200 kOhm, where 10 fF costs about a degree of phase margin.

@@ -70,6 +70,8 @@ xcb8 CBS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 xcbd VCB VCB VIN VIN sg13_lv_pmos w=2u l=2u ng=2 ; two units
 
 * Each clamp subtracts half its tail from its pair's small side before any current reaches VM.
+* Once the lower clamp engages it closes a second loop around the amplifier, through VM, with
+* about ten times the gain; left fast, that loop oscillated near 2 MHz after a 50 mV supply drop.
 * Below the threshold the small side cannot fill the PMOS threshold source, so the output
 * mirror's diode sits at VSG = 0 and the clamp adds no conductance to the gain network.
 * A clamp output that leaks into VM at 85 C acts as a conductance across R2 and can halve K.
@@ -103,6 +105,7 @@ xcl8 CLS7 VBN VSS VSS sg13_lv_nmos w=1u l=2u
 xclt VCL VCB VIN VIN sg13_lv_pmos w=1u l=2u ; threshold, half the tail
 xcld VCL VCL VIN VIN sg13_lv_pmos w=1u l=1u ; takes the excess over threshold
 xclm VEL VCL VIN VIN sg13_lv_pmos w=4u l=1u ng=4 ; 4:1
+xccl VCL VIN cap_cmim w=51.6u l=51.6u ; 4 pF, the engaged clamp's loop pole near 80 kHz, under the amplifier's crossover
 xeld VEL VEL VSS VSS sg13_lv_nmos w=0.15u l=8u ; narrow and long, leaks 2 nA at 85 C
 xelo VM VEL VSS VSS sg13_lv_nmos w=0.15u l=8u ; out of VM, matches xeld
 .ends ff_amp

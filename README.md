@@ -69,7 +69,7 @@ Three blocks are drawn, each by a short script in layout/ that places the kit's 
 | block | size | matching |
 | --- | --- | --- |
 | pass_device | 37.65 x 88.27 um | fingers with the sense replica among them and dummies at the ends, the bleeder dummy in the same n-well, a ring of well taps on WELL |
-| ff_amp | 139.70 x 121.27 um | input pair in common centroid, the twelve gain-network units interleaved, r_T and r_ff in VQ's well beside them |
+| ff_amp | 139.70 x 153.78 um | input pair in common centroid, the twelve gain-network units interleaved, r_T and r_ff in VQ's well beside them, the lower clamp's 4 pF above the Miller network |
 | level_shift | 208.42 x 221.85 um | R_a and R_b interleaved between dummy strips, the servo pair and the VP amplifier's pair in common centroid, the 20 pF integrator as three MIM units |
 
 ![pass device](doc/pass_device.png) ![ff_amp](doc/ff_amp.png) ![level shift](doc/level_shift.png)

@@ -159,6 +159,8 @@ At 1 MHz the loop's gain is about one and ff_amp's own gain has fallen, so the r
 
 The output moves because the error amplifier's and the buffer's operating points move with their currents while VBNA ramps, faster than the loop follows in sleep. Holding the error amplifier's output through the change (a sample-and-hold on EAOUT during the ramp) is the next step and is not built.
 
+A finer look at the tt run (range_change deck with VOUT, GATE, EAOUT, WELL, VBNA and ACT written every nanosecond, core extracted) splits the excursion in two. Within 30 ns of RANGE falling, VOUT drops by 108 mV and is back within 23 mV of 0.90 V after 100 ns, and the same happens upwards (117 mV) when RANGE rises. No current that the run shows can do that: 100 mV on the 50 pF output in 25 ns needs about 200 mA, while the supply current moves by 0.35 mA, and the run with reltol = 1e-5 gives the same. Its cause is not found, so this fast part may be a numerical artefact of the run. What follows is slower and plain: 20 to 23 mV below 0.90 V for about a microsecond after RANGE falls, as the gate rises by 17 mV when the active follower fingers leave, and up to 70 mV above it while the active legs join. The behavioural model gives 16 to 17 mV when RANGE falls and 3 mV when it rises (range toggles record, tt), so it follows the slower part when the range falls and misses it when the range rises.
+
 ## vout_low, vout_high, well_shift_low and well_shift_high: every mismatch sample measured, missed
 
 The figures themselves hold with a wide margin. The rows stay open because a few mismatch samples at ss and 0 C give no value.
