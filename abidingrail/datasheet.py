@@ -1199,7 +1199,7 @@ def open_section(rows, pending, corners):
         name = key[len(PENDING_PREFIX):] if key.startswith(PENDING_PREFIX) else key
         if name in rows_by_name or key == "datasheet":
             continue
-        lines.append(f"- {key}: not built. {reason[0].upper()}{reason[1:]}.")
+        lines.append(f"- {key}: {reason[0].upper()}{reason[1:]}.")
 
     return "## Not met or not measured\n\nFrom the sign-off run's table and signoff/pending.\n\n" + "\n".join(lines)
 

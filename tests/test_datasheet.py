@@ -1,4 +1,5 @@
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
@@ -10,6 +11,7 @@ from abidingrail.datasheet import (
     read_table,
     read_values,
     spec_rows,
+    supply_step_text,
     worst,
 )
 from conftest import CASES
@@ -188,3 +190,22 @@ def test_model_record_missing_or_garbled_fails(tmp_path):
     (model / "records" / "step_fast.json").write_text("{not json")
     with pytest.raises(DatasheetError, match="not JSON"):
         model_section(model, tmp_path, {})
+
+
+# Supply steps
+
+def supply_runs(folder):
+    return SimpleNamespace(supply_step=folder, name=lambda path: f"`signoff sim` of supply_step (in {path})")
+
+
+def test_supply_steps_per_corner_and_step():
+    text = supply_step_text(supply_runs(CASE / "supply_step"), {})
+    assert "| tt | -50 mV | 0.221 V | 0.420 V | 0.199 V | 2.90 mV | 5.94 ms |" in text
+    assert "| slow | -20 mV | 0.117 V | 0.316 V | 0.199 V | 1.09 mV | 3.42 ms |" in text
+    assert "| fast | -50 mV | 0.211 V | 0.410 V | 0.199 V | 2.90 mV | none within the record |" in text
+
+
+def test_supply_steps_missing_run_fails_or_is_pending(tmp_path):
+    with pytest.raises(DatasheetError, match="no such folder"):
+        supply_step_text(supply_runs(tmp_path), {})
+    assert "Not measured: not run yet" in supply_step_text(supply_runs(tmp_path), {"supply_step": "not run yet"})

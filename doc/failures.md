@@ -122,6 +122,18 @@ The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg 
 
 The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). It moves the model's PSRR at 100 kHz by under 1 dB, and model_psrr stays met at 0.87, 0.31 and 1.00 dB at tt, slow and fast (model bench on a patched copy). At 100 kHz the ripple that the feed-forward leaves is set by K's lag (-7.6 deg at tt), not by its size: sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares. The fault stays in as a listed miss (signoff/pending).
 
+## ff_amp oscillated after a supply drop
+
+The first supply_step run found a limit cycle near 2.2 MHz after a 50 mV drop of VIN, at tt, slow and fast (supply_step, core extracted): WELL swung by 0.20 V peak to peak, VIN - WELL reached 0.41 V and VOUT swung by 36 mV, and it was still running 1 ms after the step. With VIN 50 mV lower and VQ held at its value from before the step, Tian's probe at VM gave ff_amp's loop -10 deg at 3.9 MHz (schematic, tt), against 80 deg at 1.1 MHz in normal operation, and -7 and -12 deg at slow and fast. Once the lower clamp engages it closes a second loop around the amplifier through VM with about ten times the gain, and its mirror's gate pole sat near 2 MHz. A 1:1 mirror in place of 4:1 gave 58 deg but let the well fall 50 mV further. 4 pF of cap_cmim from that gate (VCL) to VIN puts the clamp loop's pole near 80 kHz and gives 60, 58 and 53 deg engaged at tt, slow and fast (2 pF gave 55 deg), with the clamp's dc strength unchanged and the other loops as before (ff_loop: 49.3 to 57.3 deg, core extracted). The supply_step run now recovers from every step in 3.0 to 9.7 ms.
+
+## The clamps do not hold the planned window
+
+The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the servo too slow to follow a step, they hold about 0.30 V: a 20 mV drop takes VIN - WELL to 0.306, 0.315 and 0.292 V at tt, slow and fast, and a 50 mV drop to a peak of 0.420, 0.437 and 0.395 V within the first microsecond, above 0.3 V for 0.44, 0.03 and 1.06 ms; a 50 mV rise leaves ff_amp 0.059 to 0.061 V of headroom against the 0.1 V of the ripple row (supply_step, core extracted). Each clamp can put at most a quarter of a microampere into the gain tap, so it shifts the well only so far, and the lower clamp's new pole lets the first microsecond through. The fix that the figures point to is to let the clamps drive the servo's integrator as well, so that a step is absorbed in microseconds instead of milliseconds; it needs a new net between ff_amp and level_shift and is not built. Design review finding 3 stays open (signoff/pending).
+
+## Long records: the spur search and the 1 ms record
+
+The first spur search took every one of about 166 000 local peaks of the ripple record's spectrum in a Python loop and recomputed the whole spectrum's magnitude for each, so it ran for 113 s; it is now one pass over the array (0.1 s) with the same spurs. The check that the digital-load record lasts 1 ms (for 1 kHz bins) rejected 25 000 cycles at 25 MHz, which came out a hair under 1 ms in floating point; it now allows for rounding.
+
 # Attempts on rows of the specification
 
 Each figure names its bench and corner. A row is missed where its last attempt says so.
