@@ -187,8 +187,11 @@ records-ripple: setup
 
 # The model settles within about 25 us of a toggle. The toggles come 51.3 us apart, so that
 # each meets the 100 kHz ripple at another phase.
+# The servo's millisecond tail leaves up to about 30 uV of drift a ripple period, under 5 % of
+# the smallest excursion (about 1 mV), so a toggle counts as settled within 50 uV.
 records-toggles: setup
-	$(PYTHON) -m abidingrail.records toggles $(RECORD_OPTIONS) --toggles 120 --spacing 51.3u --edge 10n --load 1m
+	$(PYTHON) -m abidingrail.records toggles $(RECORD_OPTIONS) --toggles 120 --spacing 51.3u --edge 10n --load 1m \
+	  --settled 50u
 
 records-step: setup
 	$(PYTHON) -m abidingrail.records step $(RECORD_OPTIONS) --transistor $(TRANSISTOR_STEP)

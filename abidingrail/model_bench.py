@@ -174,11 +174,16 @@ def model_deck(vdd, active, load, card):
     return "\n".join([
         card,
         surroundings(vdd, active, load, "xdut vin vout 0 vref range abidingrail"),
-        "* Newton starts from the regulated output; from 0 V it fails at some corners",
-        f".nodeset v(vout)={VOUT_NOMINAL}",
+        nodeset(vdd),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"dc vload {load} {load} 1", "let vout_dc = v(vout)", f"wrdata model_op_{tag}.dat vout_dc",
         "ac dec 20 5 20meg", f"wrdata model_psrr_{tag}.dat v(vin) v(vout)", ".endc"])
+
+
+def nodeset(vdd):
+    """Newton's method starts the model from the supply and the regulated output. From 0 V it
+    failed at some corners or found the servo railed with the well at VIN."""
+    return f".nodeset v(vin)={vdd} v(vout)={VOUT_NOMINAL}"
 
 
 def label(load):

@@ -293,8 +293,7 @@ def surroundings(supply=None, range_source=None, load=None):
         lines = text.splitlines()
         lines[found[0]] = line
         text = "\n".join(lines) + "\n"
-    # as in the model bench, Newton starts from the regulated output
-    return text + f".nodeset v(vout)={VOUT_NOMINAL}\n"
+    return text + model_bench.nodeset("{vdd}") + "\n"
 
 
 RIPPLE_SUPPLY = f"vsup vs 0 dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK:g} {RIPPLE_HZ:g})"

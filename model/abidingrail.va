@@ -75,7 +75,7 @@ module abidingrail_va(vin, vout, vss, vref, range);
     parameter real gaux = 0 from [0:inf);
     parameter real vout0 = 0.9;
 
-    // feed-forward: K = k0 + k1 u + k2 u^2 with u = ln(I / 1 mA), in each range's load span
+    // feed-forward: K = k0 + k1 u + k2 u^2 with u = ln(I / 1 mA), fitted over each range's load span
     parameter real k0_a = 6.5;
     parameter real k1_a = 0;
     parameter real k2_a = 0;
@@ -211,9 +211,10 @@ module abidingrail_va(vin, vout, vss, vref, range);
         I(itrk, vss) <+ 1e3 * tau_trk * ddt(itrkv);
         iload = max(itrkv, 1e-9);
 
-        // feed-forward gain K(I), each range within its own load span
-        u_a = ln(min(max(iload, imin_a), imax_a) / 1e-3);
-        u_s = ln(min(max(iload, imin_s), imax_s) / 1e-3);
+        // feed-forward gain K(I), each range held within twice its own load span; the fitted
+        // loads are the span's ends, where a limit would put a corner under Newton's method
+        u_a = ln(min(max(iload, 0.5 * imin_a), 2 * imax_a) / 1e-3);
+        u_s = ln(min(max(iload, 0.5 * imin_s), 2 * imax_s) / 1e-3);
         k_a = k0_a + k1_a * u_a + k2_a * u_a * u_a;
         k_s = k0_s + k1_s * u_s + k2_s * u_s * u_s;
         kgain = k_s + a * (k_a - k_s);

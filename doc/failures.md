@@ -112,7 +112,7 @@ The model bench first solved the transistors' operating point at 10, 1 and 0.5 m
 
 ## Model operating point
 
-The first model's operating point failed at fast in the active range and at tt in sleep: Newton's method, gmin stepping and source stepping all failed, and ngspice's transient fallback returned VOUT = 0 V with EAOUT at 56 V (model bench, fast). Three changes fixed it. EAOUT, the gate, the well and the servo state are held between the rails, as their transistors' outputs are. The model's inner nodes hold each voltage less its value at the operating point of the range that the RANGE pin selects, so Newton's first guess is that point, with every charge written on the whole voltage so that nothing jumps when the pin moves. Decks that use the model set `.nodeset v(vout)=0.9`, because from VOUT = 0 V plain Newton still fails at tt. The bench fails if the model's VOUT is more than 4 % off 0.90 V in either range.
+The first model's operating point failed at fast in the active range and at tt in sleep: Newton's method, gmin stepping and source stepping all failed, and ngspice's transient fallback returned VOUT = 0 V with EAOUT at 56 V (model bench, fast). Three changes fixed it. EAOUT, the gate, the well and the servo state are held between the rails, as their transistors' outputs are. The model's inner nodes hold each voltage less its value at the operating point of the range that the RANGE pin selects, so Newton's first guess is that point, with every charge written on the whole voltage so that nothing jumps when the pin moves. Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`: from 0 V Newton's method still failed at some corners, and once, in a full sign-off run at tt and slow, it found a second solution of the model with the servo railed and the well at VIN, where the model's PSRR at 100 kHz was that of K = 1 (26.4 dB against 41.3 dB). K's load curve was also held flat beyond the fitted loads, which are the span's ends, so the operating point sat on a corner of K(I); it is now held flat only beyond twice the span. With both changes every model deck, the patched ones too, solves its operating point by plain Newton at every corner (model bench). The bench fails if the model's VOUT is more than 4 % off 0.90 V in either range.
 
 ## K's pole in the model
 
@@ -120,7 +120,7 @@ The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg 
 
 ## The model fault is not caught
 
-The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). It moves the model's PSRR at 100 kHz by under 1 dB, and model_psrr stays met at 0.87, 0.31 and 1.00 dB at tt, slow and fast (model bench on a patched copy). At 100 kHz the ripple that the feed-forward leaves is set by K's lag (-7.6 deg at tt), not by its size: sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares. The fault stays in as a listed miss (signoff/pending).
+The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). It moves the model's PSRR at 100 kHz by under 1 dB, and model_psrr stays met at 0.87, 0.31 and 1.06 dB at tt, slow and fast (model bench on a patched copy). At 100 kHz the ripple that the feed-forward leaves is set by K's lag (-7.6 deg at tt), not by its size: sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares. The fault stays in as a listed miss (signoff/pending).
 
 ## ff_amp oscillated after a supply drop
 
