@@ -623,6 +623,11 @@ def header(runs, options):
         ("recorded runs", runs.name(runs.corners)),
         ("start-up and load-step waveforms", runs.name(runs.waves)),
     ]
+    if (runs.supply_step / "spec").is_dir():
+        inputs.append(("supply steps", runs.name(runs.supply_step)))
+    if runs.model.is_dir():
+        inputs.append(("behavioural model", f"`make model`: the model bench (in {runs.model / 'bench'}) and the "
+                                            f"long records (in {runs.model / 'records'})"))
     command = " ".join(["python -m abidingrail.datasheet", *options.command])
     lines = [
         "# AbidingRail datasheet",

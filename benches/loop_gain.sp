@@ -21,6 +21,10 @@ xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload load_set 0 dc 10m
 bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
+* Newton starts from the regulated output; from 0 V no operating point was found at 10 mA at
+* ff and 85 C
+.nodeset v(vout)=0.9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,9 @@
 
 * gmin stepping from the start finds more of the mismatch samples' operating points
 .option noopiter
+* and Newton starts from the regulated output: from 0 V, a mismatch sample at ss and 0 C
+* found no operating point with the extracted ff_amp
+.nodeset v(vout)=0.9
 
 vsup vs 0 {vdd}
 rsup vs vin 0.5

@@ -62,6 +62,34 @@ Above a few hundred hertz the loop's gain falls, and the feed-forward path takes
 The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts at VP.
 
 
+## Behavioural model
+
+model/abidingrail.va writes the regulator as its equations, in continuous-time Verilog-A that OpenVAF compiles (`make osdi`, into build/model). Every simulation of signoff/abidingrail.toml loads it through `[spice] osdi`. The module `abidingrail_va` has the pins VIN, VOUT, VSS, VREF and RANGE, and each part has its own parameters, with a set for each range where the range changes them:
+
+| part | equation | parameters from |
+| --- | --- | --- |
+| divider | R_top and R_bottom, C_FF across R_top and the FB node's capacitance | the divider alone, ac from each port |
+| error amplifier | I = I_lim tanh(gm (FB - VREF - V_os) / I_lim) + g_vin (VIN - VIN0) - g_o (EAOUT - E0), with I_lim for sourcing and sinking, into EAOUT's capacitance; C_M and R_M in series from EAOUT to VOUT | error_amp alone at the 10 mA (active) and 1 mA (sleep) operating points: ac from each port and a sweep of FB by 0.1 V each way |
+| gate buffer | a follower, I = gm_b (EAOUT - E0) + g_vin (VIN - VIN0) - g_o (GATE - G0), that sources no more than its pull-up | gate_buffer alone, both ranges |
+| pass device | I_D = I_s ln^2(1 + e^x) tanh(V_SD / V_sat) (1 + lambda V_SD), x = (V_SG - V_t + eta (VIN - WELL)) / (2 n U_T), and C_gs, C_gd, C_gb, C_sb, C_db | pass_device with the bleeder and the tracker: Id, gm, gmb and gds exact at 10 mA, the VSG for 0.5 mA and a sweep of V_SD |
+| feed-forward | WELL = VQ + K(I) (VP - VQ) through one pole at f_K, with VP = VIN less the well's dc drop, and K = k0 + k1 u + k2 u^2 with u = ln(I / 1 mA) | level_shift, ff_amp and load_tracker driving the pass device's well, with the gate and output held, at three loads a range: WELL/VIN from 1 Hz to 1 MHz |
+| servo | dVQ/dt = w_i (WELL - VP), which puts the well's corner at w_i (K - 1) | the same runs |
+| tracker | the load current that K sees follows the pass current after tau | the same runs, driven from the gate |
+| range | RANGE picks each range's set, with the active legs joining and leaving at their own time constants | bias alone with RANGE toggled, the current of one active leg's unit device |
+
+The `model` bench (`signoff sim signoff/abidingrail.toml model`, a command bench that lists every block in `cell`) makes all of these runs at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the drawn blocks are simulated from their extracted netlists. abidingrail/model_bench.py fits the parameters (abidingrail/model_fit.py, tested on networks of known values in tests/test_model_fit.py), writes the model card into the run's folder and runs the model and the transistors in the same surroundings. The row model_psrr compares their PSRR at 100 kHz and 10 mA:
+
+| PSRR | tt model / transistors | ss | ff |
+| --- | --- | --- | --- |
+| 10 Hz, 10 mA | 61.3 / 61.4 dB | 58.8 / 58.9 dB | 65.6 / 65.3 dB |
+| 100 kHz, 10 mA (model_psrr) | 41.6 / 41.3 dB, 0.28 dB apart | 40.4 / 40.2 dB, 0.27 dB apart | 41.9 / 41.9 dB, 0.04 dB apart |
+| 1 MHz, 10 mA | 7.5 / 6.6 dB | 6.7 / 5.8 dB | 7.8 / 7.2 dB |
+| 10 kHz, sleep, 1 mA | 47.0 / 47.0 dB | 46.6 / 47.7 dB | 48.0 / 49.1 dB |
+
+With K set to 1, the model gives 26.4 dB at 100 kHz and tt, against 26.7 dB from the transistors with the well on VP (psrr_no_ff run). The planted fault of the parameter script, which reads the feed-forward runs lightest load first so that the model's K at 10 mA is the K at 0.5 mA, is not caught: model_psrr stays at 0.87, 0.31 and 1.06 dB, because at 100 kHz the ripple that the feed-forward leaves is set by K's 7.6 degree lag more than by its size. It is listed in signoff/pending (doc/failures.md has the figures). Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`, as the model bench and the records do.
+
+`make model` runs the model bench at the three corners and then the long records on the model, each a target of its own (`make records CORNER=tt`), whose JSON figures and plots go to build/model/records: the output spectrum under a seeded pseudo-random digital load (1 to 10 mA, a level each cycle of a 25 MHz clock, 1 ns edges, 1 ms) with 10 mV of 100 kHz ripple, 120 toggles of RANGE under 1 mA with the same ripple, and the load step of the load_step bench drawn with the transistors' record. Their figures are in the datasheet. The model has no clamps on the well and switches each block's parameters smoothly at a range change, so it gives 16 to 17 mV where the transistors' range_change run gives 113 to 144 mV; the toggles record shows the spread that the ripple's phase adds and not the size of a range change.
+
 ## Layout
 
 Three blocks are drawn, each by a short script in layout/ that places the kit's PCells one at a time through the klayout module and draws the wiring with the same module. The wiring uses the klayout module rather than gdstk, so that one library writes the whole GDS and the PCells need no conversion between libraries.
@@ -96,13 +124,16 @@ make test
 | `make sim RANGE=active\|sleep` | load regulation, PSRR from 10 Hz to 10 MHz and the load step at tt, with plots in build/plots |
 | `make layout` | draws pass_device, ff_amp and level_shift (GDS in build/layout), runs the kit's KLayout DRC on one thread and its LVS on each, extracts each with `signoff extract`, joins the extracted devices (below) and simulates each block's bench from its extracted netlist at tt |
 | `make layout-png` | the small layout pictures in doc/ |
-| `make corners` | `signoff run` of every bench at the three corners, with the fixed-seed mismatch runs, then ff_gain, ea_window, load_step_sleep and range_change at every corner |
+| `make osdi` | compiles model/abidingrail.va with OpenVAF into build/model/abidingrail.osdi, which every simulation of signoff/abidingrail.toml loads |
+| `make corners` | `signoff run` of every bench at the three corners, with the fixed-seed mismatch runs, then ff_gain, ea_window, load_step_sleep, range_change, well_supply and supply_step at every corner (supply_step into build/supply_step) |
 | `make runs` | the recorded runs with no locked row at tt: ff_gain, divider_ac, psrr_no_ff and ea_window |
 | `make compare` | psrr and loop_gain at every corner from the schematic and with the core extracted, for the table above |
 | `make crossings` | each block's shortest bench at the crossed corners (doc/corner_crossings.md), outside CI |
-| `make model`, `make datasheet` | not built yet; each stops with an error and stands in signoff/pending |
+| `make model` | the model bench at the three corners (build/model/bench), then the long records on the model at each corner (build/model/records) |
+| `make records CORNER=tt` | the three long records on the model at one corner, from the card that the model bench wrote |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet/ from the last `make corners`, `make compare` and `make model`; it starts no run |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/abidingrail.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints. Python packages (numpy, pytest, matplotlib) go into build/venv by `make setup`, and the layout scripts run in the Python that has the kit's klayout module (`PYTHON_EXE`, /opt/eda/bin/python by default).
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, OpenVAF (`openvaf`) and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/abidingrail.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI prints. Python packages (numpy, pytest, matplotlib) go into build/venv by `make setup`, and the layout scripts run in the Python that has the kit's klayout module (`PYTHON_EXE`, /opt/eda/bin/python by default).
 
 ## Layout of the repository
 
@@ -110,9 +141,10 @@ The project needs `signoff`, the sign-off tool installed on this machine, togeth
 | --- | --- |
 | spice/ | one hand-written subcircuit a file, the top level `abidingrail` and the generated sizes |
 | benches/ | plain ngspice decks, one for each figure group |
-| abidingrail/ | the Python tables, sizing, measurements (PSRR, phase margin, settling), post scripts and plots |
+| model/ | the behavioural model in Verilog-A |
+| abidingrail/ | the Python tables, sizing, measurements (PSRR, phase margin, settling), post scripts and plots, the model bench and its fits, the long records and the datasheet generator |
 | tests/ | pytest tests of the measurements and the sizing, with RC decks in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole regulator and each drawn block), the locked copies of the limits and the pending list |
 | layout/ | one drawing script per drawn block, their shared row and PCell helpers, the CDL writer for LVS and the join of extracted devices |
 | runs/ | the configuration of the crossed corners, run outside CI |
-| doc/ | the design review table, the design failures, the crossed-corner figures and the layout pictures |
+| doc/ | the datasheet and its plots (generated), the design review table, the design failures, the crossed-corner figures and the layout pictures |
