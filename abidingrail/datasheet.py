@@ -1029,51 +1029,41 @@ def record_source(data):
     return f"model at {data['corner']}, `make {data['target']} CORNER={data['corner']}` (card {data['model_card']})"
 
 
-def ripple_rows(records):
+def record_rows(records, record, width, rows_of):
+    """Rows of a record at each corner; a failed record gets one row with its error."""
     rows = []
     for corner in CORNERS:
-        data = read_record(records, "ripple", corner)
+        data = read_record(records, record, corner)
         if data["status"] == "failed":
-            rows.append((corner, f"failed: {data['error']}", "", "", ""))
-            continue
-        figures = data["figures"]
-        spurs = ", ".join(f"{number(spur['frequency_hz'] / 1e6)} MHz {number(spur['level_dbv'])} dBV"
-                          for spur in figures["spurs"][:3])
-        rows.append((corner, f"{number(figures['ripple_100khz']['peak_to_peak_mv'])} mV",
-                     f"{number(figures['vout_min_v'] * 1e3)} to {number(figures['vout_max_v'] * 1e3)} mV",
-                     spurs, f"{number(figures['floor_near_100khz_dbv'])} dBV"))
+            rows.append((corner, f"failed: {data['error']}", *[""] * (width - 2)))
+        else:
+            rows += [(corner, *row) for row in rows_of(data["figures"])]
     return rows
 
 
-def toggle_rows(records):
+def ripple_rows(figures):
+    spurs = ", ".join(f"{number(spur['frequency_hz'] / 1e6)} MHz {number(spur['level_dbv'])} dBV"
+                      for spur in figures["spurs"][:3])
+    return [(f"{number(figures['ripple_100khz']['peak_to_peak_mv'])} mV",
+             f"{number(figures['vout_min_v'] * 1e3)} to {number(figures['vout_max_v'] * 1e3)} mV",
+             spurs, f"{number(figures['floor_near_100khz_dbv'])} dBV")]
+
+
+def toggle_rows(figures):
     rows = []
-    for corner in CORNERS:
-        data = read_record(records, "toggles", corner)
-        if data["status"] == "failed":
-            rows.append((corner, f"failed: {data['error']}", "", "", ""))
-            continue
-        figures = data["figures"]
-        for key, label in (("down_to_sleep", "to sleep"), ("up_to_active", "to active")):
-            largest = figures[key]["largest_mv"]
-            rows.append((corner, label, str(figures[key]["count"]),
-                         f"{number(largest['p0'])} / {number(largest['p50'])} / {number(largest['p90'])}",
-                         f"{number(largest['p100'])} mV"))
+    for key, label in (("down_to_sleep", "to sleep"), ("up_to_active", "to active")):
+        largest = figures[key]["largest_mv"]
+        rows.append((label, str(figures[key]["count"]),
+                     f"{number(largest['p0'])} / {number(largest['p50'])} / {number(largest['p90'])}",
+                     f"{number(largest['p100'])} mV"))
     return rows
 
 
-def step_rows(records):
-    rows = []
-    for corner in CORNERS:
-        data = read_record(records, "step", corner)
-        if data["status"] == "failed":
-            rows.append((corner, f"failed: {data['error']}", "", ""))
-            continue
-        figures = data["figures"]
-        rows.append((corner, f"{number(figures['model']['dv_edge1_mv'])} / {number(figures['model']['dv_edge2_mv'])} mV",
-                     f"{number(figures['transistor']['dv_edge1_mv'])} / "
-                     f"{number(figures['transistor']['dv_edge2_mv'])} mV",
-                     f"{number(figures['model']['settle_max_us'])} / {number(figures['transistor']['settle_max_us'])} us"))
-    return rows
+def step_rows(figures):
+    model, transistor = figures["model"], figures["transistor"]
+    return [(f"{number(model['dv_edge1_mv'])} / {number(model['dv_edge2_mv'])} mV",
+             f"{number(transistor['dv_edge1_mv'])} / {number(transistor['dv_edge2_mv'])} mV",
+             f"{number(model['settle_max_us'])} / {number(transistor['settle_max_us'])} us")]
 
 
 def copy_record_plot(records, record, scratch):
@@ -1144,7 +1134,7 @@ of a 25 MHz clock with 1 ns edges, for 1 ms, with 10 mV peak of 100 kHz ripple o
 The largest spurs of the output come from the load's own spectrum between 3 and 9 MHz and from the clock's
 harmonics. The output swings by the figures below because 1 ns load edges are far faster than the loop.
 
-{markdown_table(("corner", "VOUT ripple at 100 kHz, peak to peak", "VOUT range", "three largest spurs", "floor near 100 kHz"), ripple_rows(records))}
+{markdown_table(("corner", "VOUT ripple at 100 kHz, peak to peak", "VOUT range", "three largest spurs", "floor near 100 kHz"), record_rows(records, 'ripple', 5, ripple_rows))}
 
 {copy_record_plot(records, "ripple", scratch)}
 
@@ -1158,7 +1148,7 @@ block's parameters smoothly and does not have the charge that the gate buffer's 
 kick into the loop, so these figures understate the range change and serve only to show the spread
 that the ripple's phase adds.
 
-{markdown_table(("corner", "toggle", "count", "lowest / median / 90 %", "largest"), toggle_rows(records))}
+{markdown_table(("corner", "toggle", "count", "lowest / median / 90 %", "largest"), record_rows(records, 'toggles', 5, toggle_rows))}
 
 {copy_record_plot(records, "toggles", scratch)}
 
@@ -1166,7 +1156,7 @@ Source: {record_source(toggles)}, and the same at slow and fast.
 
 The model against the transistors on the load step of 0.5 to 10 mA with 1 us edges (edge 1 / edge 2):
 
-{markdown_table(("corner", "model", "transistors, core extracted", "settling, model / transistors"), step_rows(records))}
+{markdown_table(("corner", "model", "transistors, core extracted", "settling, model / transistors"), record_rows(records, 'step', 4, step_rows))}
 
 {copy_record_plot(records, "step", scratch)}
 

@@ -368,13 +368,19 @@ def pass_parameters(runner, op, temperature):
     return parameters, figures
 
 
+def norton(y, current, drive, output, what):
+    """gm from the input, output conductance and the supply's transconductance at low frequency."""
+    gm = at(y[drive], current, F_DC).real
+    go = -at(y[output], current, F_DC).real
+    gvin = at(y["vin"], current, F_DC).real
+    if not (gm > 0 and go > 0):
+        raise BenchError(f"{what}: gm {gm:g} S and go {go:g} S must be positive")
+    return gm, go, gvin
+
+
 def amplifier_parameters(runner, op, tag):
     y = {port: runner.data(f"ea_{tag}_{port}.dat") for port in ("fb", "eaout", "vout", "vin")}
-    gm = at(y["fb"], "i(v_eaout)", F_DC).real
-    go = -at(y["eaout"], "i(v_eaout)", F_DC).real
-    gvin = at(y["vin"], "i(v_eaout)", F_DC).real
-    if not (gm > 0 and go > 0):
-        raise BenchError(f"error amplifier ({tag}): gm {gm:g} S and go {go:g} S must be positive")
+    gm, go, gvin = norton(y, "i(v_eaout)", "fb", "eaout", f"error amplifier ({tag})")
     rest = point(runner.data(f"ea_{tag}_op.dat"), "i(v_eaout)")
     c_m, r_m = fit.miller(at(y["vout"], "i(v_eaout)", F_MILLER_LOW), F_MILLER_LOW,
                           at(y["vout"], "i(v_eaout)", F_MILLER_HIGH), F_MILLER_HIGH)
@@ -395,11 +401,7 @@ def amplifier_parameters(runner, op, tag):
 
 def buffer_parameters(runner, op, tag):
     y = {port: runner.data(f"buf_{tag}_{port}.dat") for port in ("eaout", "gate", "vin")}
-    gm = at(y["eaout"], "i(v_gate)", F_DC).real
-    go = -at(y["gate"], "i(v_gate)", F_DC).real
-    gvin = at(y["vin"], "i(v_gate)", F_DC).real
-    if not (gm > 0 and go > 0):
-        raise BenchError(f"gate buffer ({tag}): gm {gm:g} S and go {go:g} S must be positive")
+    gm, go, gvin = norton(y, "i(v_gate)", "eaout", "gate", f"gate buffer ({tag})")
     rest = point(runner.data(f"buf_{tag}_op.dat"), "i(v_gate)")
     pull = runner.data(f"buf_{tag}_pull.dat")["i(v_gate)"][0] - rest
     if not pull > 0:

@@ -21,8 +21,10 @@ xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload load_set 0 dc 10m
 bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
-* Newton starts from the regulated output; from 0 V no operating point was found at 10 mA at
-* ff and 85 C
+* gmin stepping from the start, and from the regulated output: with either alone some corner
+* found no operating point (10 mA at ff and 85 C with the core extracted, 10 mA at tt with
+* every block from its schematic)
+.option noopiter
 .nodeset v(vout)=0.9
 
 .control

@@ -17,7 +17,7 @@ AbidingRail is a capacitor-less LDO regulator for IHP SG13G2. It turns a noisy 1
 
 ## Results
 
-The tables give the worst figure over the three corners (tt at 1.20 V and 27 C, ss at 1.15 V and 0 C, ff at 1.32 V and 85 C). The figures in the column "core extracted" come from `signoff run signoff/abidingrail.toml`, with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, with the kit's models, estimated wire loads between blocks and the pass device's well junction. The column "schematic" comes from the same benches with every block from its schematic (`make compare`, which runs `signoff sim --schematic`). signoff labels every row "on the schematic" while any block is undrawn. The mismatch rows are judged with 30 fixed-seed samples at each corner, and the behavioural model does not exist yet.
+The datasheet, doc/datasheet.md, gives every row of the specification with its limit, worst figure, corner and netlist, the typical curves, the recorded runs and the behavioural model's records. `make datasheet` writes it from the last `make corners`, `make compare` and `make model`, and the tables below agree with it. They give the worst figure over the three corners (tt at 1.20 V and 27 C, ss at 1.15 V and 0 C, ff at 1.32 V and 85 C). The figures in the column "core extracted" come from `signoff run signoff/abidingrail.toml`, with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, with the kit's models, estimated wire loads between blocks and the pass device's well junction. The column "schematic" comes from the same benches with every block from its schematic (`make compare`, which runs `signoff sim --schematic`). signoff labels every row "on the schematic" while any block is undrawn. The mismatch rows are judged with 30 fixed-seed samples at each corner.
 
 Rows that count with the core extracted, and the loop rows of the drawn blocks:
 
