@@ -299,8 +299,9 @@ def surroundings(supply=None, range_source=None, load=None):
 RIPPLE_SUPPLY = f"vsup vs 0 dc {{vdd}} sin({{vdd}} {RIPPLE_PEAK:g} {RIPPLE_HZ:g})"
 
 
+# Times are written with 15 digits: at 9 a toggle's edge at 1.8155 ms gave two equal times.
 def control(*commands):
-    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
                       *commands, ".endc"])
 
 

@@ -173,12 +173,13 @@ The output moves because the error amplifier's and the buffer's operating points
 
 A finer look at the tt run (range_change deck with VOUT, GATE, EAOUT, WELL, VBNA and ACT written every nanosecond, core extracted) splits the excursion in two. Within 30 ns of RANGE falling, VOUT drops by 108 mV and is back within 23 mV of 0.90 V after 100 ns, and the same happens upwards (117 mV) when RANGE rises. No current that the run shows can do that: 100 mV on the 50 pF output in 25 ns needs about 200 mA, while the supply current moves by 0.35 mA, and the run with reltol = 1e-5 gives the same. Its cause is not found, so this fast part may be a numerical artefact of the run. What follows is slower and plain: 20 to 23 mV below 0.90 V for about a microsecond after RANGE falls, as the gate rises by 17 mV when the active follower fingers leave, and up to 70 mV above it while the active legs join. The behavioural model gives 16 to 17 mV when RANGE falls and 3 mV when it rises (range toggles record, tt), so it follows the slower part when the range falls and misses it when the range rises.
 
-## vout_low, vout_high, well_shift_low and well_shift_high: every mismatch sample measured, missed
+## vout_low, vout_high, well_shift_low and well_shift_high: every mismatch sample measured, met
 
-The figures themselves hold with a wide margin. The rows stay open because a few mismatch samples at ss and 0 C give no value.
+The figures themselves held with a wide margin. The rows stayed open while a few mismatch samples at ss and 0 C gave no value.
 
 1. Load as a current that folds back below 0.1 V, with the first blocks extracted: every sample converged on the schematic, but with ff_amp and the level shift extracted sample 21 at ss found no operating point at 10 uA in sleep (signoff run, 88 of 90 regulation and well_level runs measured).
 2. Sleep sweeps from 1 mA down to 10 uA: sample 21 then converged, and sample 16 failed at 1 mA instead (signoff run).
 3. One dc sweep over both ranges, which moves RANGE from the supply to 0 V at 0.5 mA between them, so that the sleep range starts from the active range's solution: samples 6 and 28 at ss fail where RANGE crosses the bias block's logic threshold (signoff sim, 28 of 30 at ss); a 60-step ramp of RANGE did not help sample 6. As transient start-ups from VIN = 0 with their own seeds (300 us, both ranges) the two samples settle at 0.896 to 0.898 V with EAOUT at 0.36 V (active) and 0.48 V (sleep), so the circuit has no second state there.
 
 Over the runs that converge the 3-sigma bounds are 0.8886 to 0.9090 V for the output and 0.1931 to 0.2054 V for the well shift, over the three corners.
+4. With the clamp capacitor in ff_amp the extraction changed and sample 1 at ss failed instead. The sweep's first operating point now starts Newton's method from VOUT = 0.9 V (`.nodeset`), on top of gmin stepping from the start: every sample of regulation and well_level converges at every corner (signoff run, 90 of 90 each), and the rows are met. Sample 1 at ss gives 0.8977 V and 0.1987 V, and as a transient start-up it had settled at 0.898 V.
