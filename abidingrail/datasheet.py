@@ -72,7 +72,8 @@ def need_folder(path, what):
 
 
 def read_values(path):
-    """values.csv as {row: {corner: (value, unit, netlist)}}."""
+    """values.csv as {row: {corner: ([values], unit, netlist)}}. Only a 3-sigma figure comes
+    twice at one corner, as the mean less and plus three sigma."""
     path = need_file(path, "the sign-off run's values")
     lines = path.read_text().splitlines()
     header = ["row", "where", "value", "unit", "netlist"]
@@ -94,9 +95,13 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: {row} at {where} is not finite")
         if not row or not where or not netlist:
             raise DatasheetError(f"{path}:{number}: empty row, corner or netlist")
-        if where in rows.setdefault(row, {}):
+        known = rows.setdefault(row, {}).get(where)
+        if known is None:
+            rows[row][where] = ([number_value], unit, netlist)
+        elif "3sigma" in where and len(known[0]) == 1 and (unit, netlist) == known[1:]:
+            known[0].append(number_value)
+        else:
             raise DatasheetError(f"{path}:{number}: {row} at {where} is given twice")
-        rows[row][where] = (number_value, unit, netlist)
     return rows
 
 
@@ -273,7 +278,8 @@ def spec_rows(signoff_root, limits_path, pending):
             "bench": spec["figure"].split(".", 1)[0],
         }
 
-        measured = values.get(spec["name"], {})
+        side = min if limit == "min" else max
+        measured = {where: (side(entry[0]), *entry[1:]) for where, entry in values.get(spec["name"], {}).items()}
         if measured:
             corner, value = worst({where: entry[0] for where, entry in measured.items()}, limit)
             check_worst(spec["name"], value, corner, line)

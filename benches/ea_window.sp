@@ -21,6 +21,10 @@ xcload vout 0 cap_cmim w=182.6u l=182.6u
 vload load_set 0 dc 10m
 bload vout 0 i=v(load_set)*tanh(v(vout)/0.05)
 
+* gmin stepping from the start, and from the regulated output, as in loop_gain
+.option noopiter
+.nodeset v(vout)=0.9
+
 .control
 option numdgt=7
 

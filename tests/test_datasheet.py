@@ -121,6 +121,18 @@ def test_repeated_value_fails(tmp_path):
         read_values(path)
 
 
+@pytest.mark.parametrize("order", [(0.1930, 0.2050), (0.2050, 0.1930)])
+def test_three_sigma_figure_keeps_both_bounds_in_either_order(tmp_path, order):
+    path = tmp_path / "values.csv"
+    lines = "".join(f'well_shift_low,"fast, 3sigma of 30 samples",{value},V,schematic\n' for value in order)
+    path.write_text("row,where,value,unit,netlist\n" + lines)
+    values, unit, netlist = read_values(path)["well_shift_low"]["fast, 3sigma of 30 samples"]
+    assert (min(values), max(values), unit) == (0.1930, 0.2050, "V")
+    path.write_text("row,where,value,unit,netlist\n" + lines + lines.splitlines()[0] + "\n")
+    with pytest.raises(DatasheetError, match="is given twice"):
+        read_values(path)
+
+
 def test_garbled_table_line_fails_with_its_line(tmp_path):
     path = tmp_path / "table.md"
     text = (CASE / "signoff" / "spec" / "table.md").read_text()

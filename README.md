@@ -24,12 +24,12 @@ Rows that count with the core extracted, and the loop rows of the drawn blocks:
 | row | limit | schematic | core extracted | status |
 | --- | --- | --- | --- | --- |
 | PSRR at 10 Hz, active, 10 mA | at least 46 dB | 58.9 dB at ss (61.4 tt, 65.3 ff) | 58.9 dB at ss (61.4 tt, 65.3 ff) | met |
-| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 41.5 dB at ss (42.6 tt, 43.2 ff) | 40.2 dB at ss (41.4 tt, 42.0 ff) | met |
+| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 41.5 dB at ss (42.6 tt, 43.1 ff) | 40.2 dB at ss (41.3 tt, 41.9 ff) | met |
 | PSRR at 1 MHz, active, 10 mA (stretch) | at least 20 dB | 7.3 dB at ss | 5.8 dB at ss | missed |
 | PSRR at 10 kHz, sleep, 1 mA | at least 30 dB | 47.4 dB at tt | 47.0 dB at tt | met |
 | regulation loop phase margin, active | at least 45 deg | 66.5 deg at ff | 67.4 deg at ff | met |
 | regulation loop phase margin, sleep | at least 45 deg | 64.8 deg at tt | 66.2 deg at tt | met |
-| feed-forward amplifier loop phase margin | at least 45 deg | 52.9 deg at tt (56.1 ss, 60.1 ff) | 49.4 deg at tt (52.3 ss, 57.1 ff) | met |
+| feed-forward amplifier loop phase margin | at least 45 deg | 52.9 deg at tt (56.1 ss, 60.4 ff) | 49.3 deg at tt (52.2 ss, 57.3 ff) | met |
 | level shift loops' phase margin | at least 45 deg | 58.0 deg at ff (60.1 tt, 60.6 ss) | 57.0 deg at ff (59.4 tt, 61.2 ss) | met |
 
 The other rows, with the core extracted:
@@ -38,8 +38,8 @@ The other rows, with the core extracted:
 | --- | --- | --- | --- | --- |
 | well below source under 10 mV ripple at 100 kHz | at most 0.3 V | 0.259 V | ss | met |
 | feed-forward output below its supply under ripple | at least 0.1 V | 0.135 V | ss | met |
-| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.1931 to 0.2054 V over the samples that converge | ff (low), ss (high) | open: 2 of 30 samples at ss find no dc operating point |
-| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8886 to 0.9090 V over the samples that converge | ff | open: the same 2 samples |
+| dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.1930 to 0.2056 V | ff (low), ss (high) | met |
+| output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8886 to 0.9090 V | ff | met |
 | load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 41.8 mV | ff | met |
 | settling within 1 % after the edge | at most 2 us | 0.079 us | ss | met |
 | output error after start-up | at most 4 % | 0.076 % | ss | met |
@@ -49,9 +49,9 @@ The other rows, with the core extracted:
 | range change under 1 mA (stretch) | at most 20 mV | 143.9 mV | ff | missed |
 | whole circuit, settled output error, tt | at most 4 % | 0.30 % | tt | met |
 | whole circuit, settled output error, every corner | at most 4 % | 0.35 % | ss | met |
-| model against transistors, PSRR at 100 kHz | at most 3 dB | | | not built |
+| model against transistors, PSRR at 100 kHz (model) | at most 3 dB | 0.28 dB (0.27 ss, 0.04 ff) | tt | met |
 
-The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. The two mismatch samples at ss that find no dc operating point settle at 0.896 to 0.898 V as transient start-ups with their own seeds, so the four mismatch rows stay open as solver failures, with their attempts in doc/failures.md. The recorded runs with no locked row, each with the core extracted (`make corners`), gave the following. K = WELL/VIN lies within 4.2 %, 6.3 % and 5.7 % of the pass device's optimum at tt, ss and ff over 0.5 to 10 mA at both supply ends and at 1 mA in sleep, and K at 100 kHz lies within 4.7 % of K at 1 kHz (ff_gain). The error amplifier keeps 60.5 to 62.4 dB at 10 Hz and 10 mA and at least 53.4 dB at the other loads, with EAOUT from 0.355 to 1.10 V (ea_window). A load step between 10 uA and 1 mA in sleep moves VOUT by 138.9 to 159.7 mV and settles within 1.5 to 1.8 us (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.344 V below the source (ripple), so 10 mV is the ripple the datasheet will allow. The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
+The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. Every mismatch sample of regulation and well_level now finds its operating point, because the sweep's first point starts Newton's method from VOUT = 0.9 V (doc/failures.md). The recorded runs with no locked row, each with the core extracted (`make corners`), are in the datasheet with their figures. K = WELL/VIN lies within 6.3 % of the pass device's optimum at every corner (ff_gain), the error amplifier keeps at least 53.4 dB at 10 Hz (ea_window), and a load step between 10 uA and 1 mA in sleep moves VOUT by at most 160 mV (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.360 V below the source (ripple), so 10 mV is the ripple that the datasheet allows. The supply_step run steps VIN by 20 and 50 mV both ways: the well recovers from every step within 3.0 to 9.7 ms, but the clamps hold it about 0.30 V below the source rather than 0.28 V, so a 20 mV drop takes it to 0.29 to 0.32 V and a 50 mV drop briefly to 0.40 to 0.44 V, and a 50 mV rise leaves ff_amp 0.06 V of headroom (design review finding 3, open in signoff/pending). The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
 
 ## How it works
 
