@@ -651,6 +651,8 @@ def description(rows):
 
     def figure(*names):
         rows = [by_name[name] for name in names]
+        if any(row["worst"] is None for row in rows):
+            return "(not measured, see below)"
         pick = min if rows[0]["limit_kind"] == "min" else max
         return f"{number(pick(row['worst'] for row in rows))} {rows[0]['unit']}"
 
@@ -665,7 +667,7 @@ device measures the load current and trims K to the load.
 
 - PSRR of {figure('psrr_10hz')} at 10 Hz and {figure('psrr_100khz')} at 100 kHz at 10 mA, and
   {figure('psrr_sleep_10khz')} at 10 kHz in sleep at 1 mA (worst corner)
-- output 0.90 V untrimmed, with no capacitor beyond the 50 pF on chip (its mismatch rows are still open, see below)
+- output 0.90 V untrimmed, {figure('vout_low')} to {figure('vout_high')} at 3 sigma of mismatch at VIN = 1.15 V over both ranges' loads, with no capacitor beyond the 50 pF on chip
 - two load ranges: active from 0.5 to 10 mA and sleep from 10 uA to 1 mA
 - quiescent current {figure('iq_active')} active and {figure('iq_sleep')} in sleep (typical)
 - load step of 0.5 to 10 mA in 1 us moves the output by at most {figure('load_step_dv')}
@@ -1105,8 +1107,12 @@ def model_section(model_root, scratch, pending):
         parameters.append((f"`{name}`", about, *(f"{number(cards[corner][name] * scale)} {unit}".strip()
                                                    for corner in CORNERS)))
     fault = pending.get(MODEL_FAULT)
-    fault_text = ("The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is "
-                  f"{'not caught: ' + fault if fault else 'caught by model_psrr'}.")
+    if fault:
+        reason = fault.split("not caught: ", 1)[-1]
+        fault_text = ("The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is not "
+                      f"caught (signoff/pending): {reason}.")
+    else:
+        fault_text = "The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is caught by model_psrr."
 
     first = read_record(records, "ripple", "tt")
     toggles = read_record(records, "toggles", "tt")
@@ -1149,9 +1155,9 @@ Source: {record_source(first)}, and the same at slow and fast.
 Range changes: {toggles['figures']['count']} toggles of RANGE under a 1 mA load, {number(toggles['figures']['spacing_s'] * 1e6)} us apart,
 with 10 mV peak of 100 kHz ripple on VIN. The table gives the largest excursion from 0.90 V after each
 toggle (lowest, median and 90th percentile over the toggles, then the largest). The model moves far less
-than the transistors at a range change (the range_change row above, 113 to 144 mV): it switches each
-block's parameters smoothly and does not have the charge that the gate buffer's switches and the bias lines
-kick into the loop, so these figures understate the range change and serve only to show the spread
+than the transistors at a range change (the range_change row above, 113 to 144 mV, most of it in the first
+30 ns after the pin moves, whose cause was not found; doc/failures.md). It switches each block's
+parameters smoothly, so these figures understate the range change and serve only to show the spread
 that the ripple's phase adds.
 
 {markdown_table(("corner", "toggle", "count", "lowest / median / 90 %", "largest"), record_rows(records, 'toggles', 5, toggle_rows))}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation only, and the plan was fixed after each finding. A second set of cases came later from a reading of the plan and the specification. This table keeps each failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. A run marked *later* does not exist yet and stands in ``signoff/pending``.
+The plan was reviewed before any design work, by reading and hand calculation only, and the plan was fixed after each finding. A second set of cases came later from a reading of the plan and the specification. This table keeps each failing case, its severity, the fix (or the reason there is none) and the test or run that covers it.
 
 A review of the first whole circuit on transistors, from its netlists, benches, a full sign-off run and kit device sweeps, added cases C1 to C8. Their figures come from ``signoff sim`` and ``signoff run`` of ``signoff/abidingrail.toml`` with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, unless a row says otherwise.
 

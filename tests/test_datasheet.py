@@ -190,7 +190,7 @@ def test_model_records_in_the_datasheet(tmp_path):
     assert "| tt | to sleep | 60 | 16.0 / 16.6 / 17.2 | 17.2 mV |" in text
     assert "| slow | failed: no model card |" in text
     assert "| tt | 24.2 / 32.6 mV | 28.6 / 35.5 mV | 0.0840 / 0.0730 us |" in text
-    assert "not caught: it moves 0.3 dB" in text
+    assert "not caught (signoff/pending): it moves 0.3 dB." in text
 
 
 def test_model_record_missing_or_garbled_fails(tmp_path):

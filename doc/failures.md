@@ -134,6 +134,10 @@ The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the
 
 The first spur search took every one of about 166 000 local peaks of the ripple record's spectrum in a Python loop and recomputed the whole spectrum's magnitude for each, so it ran for 113 s; it is now one pass over the array (0.1 s) with the same spurs. The check that the digital-load record lasts 1 ms (for 1 kHz bins) rejected 25 000 cycles at 25 MHz, which came out a hair under 1 ms in floating point; it now allows for rounding.
 
+## Operating points after the clamp capacitor
+
+The clamp capacitor changed ff_amp's layout and so its extraction, and with it the path that Newton's method takes. A full sign-off run then found no operating point for loop_gain at ff and 85 C at 10 mA (plain Newton, gmin stepping, source stepping and the transient fallback all failed) and for one mismatch sample of regulation and well_level at ss, and ea_window failed at ff. Capacitors do not enter the dc solution, so this is the solver and not the circuit. Gmin stepping from the start (noopiter) or a start from VOUT = 0.9 V (.nodeset) alone each fixed one case and failed another (loop_gain at tt with every block from its schematic failed with the nodeset alone); both together solve every run at every corner, with and without the drawn blocks extracted (loop_gain, ea_window, regulation and well_level, signoff sim and the sign-off run).
+
 # Attempts on rows of the specification
 
 Each figure names its bench and corner. A row is missed where its last attempt says so.
