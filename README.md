@@ -57,7 +57,7 @@ The 1 uA that the bench sources into IBIAS comes on top of the quiescent current
 
 The error amplifier drives the pass gate through the gate buffer, an NMOS source follower that lifts EAOUT by one VGS followed by a PMOS source follower, so the gate is referenced to ground and supply ripple reaches the output at low frequency unless the loop removes it. At 10 Hz the rejection is close to the feedback factor (4/9) times the amplifier's gain, which is why the amplifier has low-voltage cascodes on both output branches (about 60 dB at every corner). The NMOS shift keeps EAOUT inside the cascodes' window: at ss and 10 mA the pass gate sits near 0.58 V, and without it EAOUT would have to fall to 0.13 V. The shift is a 40/0.5 um device deep in weak inversion, whose threshold falls from ss and 0 C to ff and 85 C, so it shifts by 0.22 V where EAOUT needs lifting and by 0.13 V where the window's top is close.
 
-Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_T + r_ff || R_par) into the well, and a slow gm-C servo holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does, and r_T, a triode PMOS on a fixed current, rises with temperature so that K falls from ss and 0 C to ff and 85 C as the optimum does. Clamps hold the well between VIN - 0.28 V and VIN - 0.12 V, and add no conductance to the gain network inside that window.
+Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_T + r_ff || R_par) into the well, and a slow gm-C servo holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does, and r_T, a triode PMOS on a fixed current, rises with temperature so that K falls from ss and 0 C to ff and 85 C as the optimum does. Clamps push the well back once it leaves VIN - 0.28 V to VIN - 0.12 V, and add no conductance to the gain network inside that window. They can put at most a quarter of a microampere into the gain tap, so after a supply step they hold the well about 0.30 V below the source until the servo has caught up (supply_step run), and the lower clamp's mirror carries 4 pF so that its loop stays stable once it engages.
 
 The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts at VP.
 
