@@ -33,7 +33,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - A ground-referenced r_ff gate made K far too high at the slow corner and too low at the fast one.
      - blocker
      - The replica current feeds a PMOS diode hung from a copy of VP, whose gate drives r_ff in the R1 leg.
-     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within 6.3 % of the optimum everywhere (worst 4.2 % at tt, 6.3 % at ss and 0 C, 5.7 % at ff and 85 C, where K was about half the optimum before C2).
+     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within 6.3 % of the optimum everywhere (worst 4.2 % at tt, 6.3 % at ss and 0 C, 5.3 % at ff and 85 C, where K was about half the optimum before C2; ``make corners``, with the clamp capacitor in ff_amp).
    * - 5
      - The FB node's pole (222 kOhm against 80 to 340 fF) sat at 2 to 9 MHz, near the crossover.
      - major

@@ -8,6 +8,8 @@ make crossings
 
 which runs `signoff sim runs/crossings.toml regulation well_level psrr ea_window ff_loop level_loop --corner ss_hot,ff_cold,ff_low,ss_high,ff_rc_wcs,ss_rc_bcs --samples 0`, with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic. No mismatch was simulated at these corners.
 
+These runs were made before the lower clamp's 4 pF capacitor was added to ff_amp (doc/failures.md) and were not repeated since, so ff_amp's figures here come from its earlier layout.
+
 | corner | transistors | supply | temperature | resistors and capacitors |
 | --- | --- | --- | --- | --- |
 | ss_hot | ss | 1.15 V | 85 C | wcs |

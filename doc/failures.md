@@ -128,7 +128,7 @@ The first supply_step run found a limit cycle near 2.2 MHz after a 50 mV drop of
 
 ## The clamps do not hold the planned window
 
-The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the servo too slow to follow a step, they hold about 0.30 V: a 20 mV drop takes VIN - WELL to 0.306, 0.315 and 0.292 V at tt, slow and fast, and a 50 mV drop to a peak of 0.420, 0.437 and 0.395 V within the first microsecond, above 0.3 V for 0.44, 0.03 and 1.06 ms; a 50 mV rise leaves ff_amp 0.059 to 0.061 V of headroom against the 0.1 V of the ripple row (supply_step, core extracted). Each clamp can put at most a quarter of a microampere into the gain tap, so it shifts the well only so far, and the lower clamp's new pole lets the first microsecond through. The fix that the figures point to is to let the clamps drive the servo's integrator as well, so that a step is absorbed in microseconds instead of milliseconds; it needs a new net between ff_amp and level_shift and is not built. Design review finding 3 stays open (signoff/pending).
+The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the servo too slow to follow a step, they hold about 0.30 V: a 20 mV drop takes VIN - WELL to 0.306, 0.315 and 0.292 V at tt, slow and fast, and a 50 mV drop to a peak of 0.420, 0.437 and 0.395 V, reached within 2 us and held for about 20 us until the lower clamp, slowed by its 4 pF, pulls the well back near 0.30 V; it stays above 0.3 V for 0.44, 0.03 and 1.06 ms; a 50 mV rise leaves ff_amp 0.059 to 0.061 V of headroom against the 0.1 V of the ripple row (supply_step, core extracted). Each clamp can put at most a quarter of a microampere into the gain tap, so it shifts the well only so far, and the lower clamp's new pole lets the first 20 us through (supply_step, tt: VIN - WELL 0.418 V at 2 us, 0.419 V at 10 us, 0.303 V at 30 us). The fix that the figures point to is to let the clamps drive the servo's integrator as well, so that a step is absorbed in microseconds instead of milliseconds; it needs a new net between ff_amp and level_shift and is not built. Design review finding 3 stays open (signoff/pending).
 
 ## Long records: the spur search and the 1 ms record
 
