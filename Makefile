@@ -26,8 +26,10 @@ LAYOUT_BENCH_level_shift := level_loop
 # The behavioural model, which every simulation of $(CONFIG) loads through [spice] osdi
 OSDI := $(BUILD)/model/abidingrail.osdi
 
-# The kit's PCells, DRC and LVS run in the Python that has the klayout module.
+# The kit's PCells, DRC and LVS run in the Python that has the klayout module. This is its one
+# default: make exports it to the tests, and tests/conftest.py asks make for it when run alone.
 PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUT_DIR := $(BUILD)/layout
@@ -202,3 +204,7 @@ datasheet: setup
 
 clean:
 	rm -rf $(BUILD)
+
+# prints a variable, e.g. make -s print-PYTHON_EXE
+print-%:
+	@echo '$($*)'

@@ -12,9 +12,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def make_variable(name):
+    """A variable's value as the Makefile sets it, so that its defaults stand in one place."""
+    result = subprocess.run(
+        ["make", "-s", "--no-print-directory", "-C", str(ROOT), f"print-{name}"],
+        capture_output=True, text=True, timeout=60,
+    )
+    value = result.stdout.strip()
+    if result.returncode != 0 or not value:
+        pytest.fail(f"make gave no value for {name}: {result.stderr.strip()}")
+    return value
+
+
 @pytest.fixture(scope="session")
 def klayout_python():
-    python = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    python = os.environ.get("PYTHON_EXE") or make_variable("PYTHON_EXE")
     found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True)
     if found.returncode != 0:
         pytest.fail(f"{python} has no klayout module, so the layout tests cannot run")
