@@ -38,6 +38,60 @@ def psrr_db(frequency, vin, vout, at_hz):
     return float(_interpolate_log(frequency[pair], level, at_hz))
 
 
+@dataclass(frozen=True)
+class Gain:
+    """Where the rejection is lowest, and the band around it where it is below 0 dB.
+
+    from_hz and to_hz are None when the rejection stays at or above 0 dB, and either
+    is None on its own when the band runs past that end of the record.
+    """
+
+    lowest_db: float
+    lowest_hz: float
+    from_hz: float | None
+    to_hz: float | None
+
+
+FLAT_DB = 1e-4
+
+
+def amplified_band(frequency, vin, vout):
+    """Lowest 20 log10 |vin / vout| and the band around it where it falls below 0 dB.
+
+    The band's edges are interpolated in log frequency between the points on either side.
+    Levels within FLAT_DB of 0 dB count as 0 dB, because a record written with seven digits
+    resolves about 1e-5 dB and a flat response would otherwise make bands out of rounding.
+    """
+    frequency = _scale(frequency, "frequency")
+    vin = _trace(vin, frequency, "vin")
+    vout = _trace(vout, frequency, "vout")
+    if frequency[0] <= 0:
+        raise MeasureError("frequency must be positive for log interpolation")
+    if np.any(np.abs(vout) == 0) or np.any(np.abs(vin) == 0):
+        raise MeasureError("|vin| or |vout| is zero in the record")
+
+    level = 20 * np.log10(np.abs(vin) / np.abs(vout))
+    below = level < -FLAT_DB
+    lowest = int(np.argmin(level))
+    if not below[lowest]:
+        return Gain(float(level[lowest]), float(frequency[lowest]), None, None)
+
+    def edge(inside, outside):
+        ratio = level[inside] / (level[inside] - level[outside])
+        span = np.log10(frequency[outside]) - np.log10(frequency[inside])
+        return float(10 ** (np.log10(frequency[inside]) + ratio * span))
+
+    start = lowest
+    while start > 0 and below[start - 1]:
+        start -= 1
+    stop = lowest
+    while stop < level.size - 1 and below[stop + 1]:
+        stop += 1
+    from_hz = edge(start, start - 1) if start > 0 else None
+    to_hz = edge(stop, stop + 1) if stop < level.size - 1 else None
+    return Gain(float(level[lowest]), float(frequency[lowest]), from_hz, to_hz)
+
+
 def loop_gain_tian(vx_1, iv_1, vx_2, iv_2):
     """Loop gain T(f) by Tian's method, from the two probe runs.
 

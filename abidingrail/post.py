@@ -10,6 +10,7 @@ import numpy as np
 
 from abidingrail.measure import (
     MeasureError,
+    amplified_band,
     extremes,
     loop_gain_tian,
     mean_level,
@@ -127,7 +128,16 @@ def psrr_figures(folder, points):
 
 
 def psrr(folder, options):
-    return psrr_figures(folder, (("10hz", 10.0), ("100khz", 1e5), ("1mhz", 1e6)))
+    figures = psrr_figures(folder, (("10hz", 10.0), ("100khz", 1e5), ("1mhz", 1e6)))
+    data = read_ac(folder / "psrr.dat", ("vin", "vout"))
+    band = amplified_band(data["frequency"], data["vin"], data["vout"])
+    figures += [("psrr_lowest_db", band.lowest_db), ("psrr_lowest_hz", band.lowest_hz)]
+    # an edge past the end of the sweep is left out rather than set to the sweep's end
+    if band.from_hz is not None:
+        figures.append(("psrr_below_0db_from_hz", band.from_hz))
+    if band.to_hz is not None:
+        figures.append(("psrr_below_0db_to_hz", band.to_hz))
+    return figures
 
 
 def psrr_sleep(folder, options):

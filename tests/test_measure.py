@@ -3,6 +3,7 @@ import pytest
 
 from abidingrail.measure import (
     Margin,
+    amplified_band,
     MeasureError,
     extremes,
     loop_gain_tian,
@@ -380,3 +381,63 @@ def test_recovery_fails_when_never_recovered_or_too_late(simulate):
         recovery_time(time, vout, 10e-6, 40e-6, 0.0)
     with pytest.raises(MeasureError, match="tail"):
         recovery_time(time, vout, 10e-6, 40e-6, 0.009, tail=0.5)
+
+
+# Band where the rejection is below 0 dB
+
+def band_edges(f0, gain, q):
+    """Edges of |gain / (1 + jQ(x - 1/x))| > 1 for a series RLC band-pass."""
+    a = np.sqrt(gain**2 - 1) / q
+    root = np.sqrt(a**2 + 4)
+    return f0 * (root - a) / 2, f0 * (root + a) / 2
+
+
+def amplified(simulate, **params):
+    data = read_wrdata(simulate("resonant_peaks.sp", **params) / "psrr.dat")
+    return amplified_band(data["frequency"], data["vin"], data["vout"])
+
+
+def test_amplified_band_of_one_peak(simulate):
+    band = amplified(simulate)
+    low, high = band_edges(1e5, 2.0, 1.0)
+    assert band.lowest_db == pytest.approx(-20 * np.log10(2.001), abs=0.01)
+    assert band.lowest_hz == pytest.approx(1e5, rel=0.025)
+    assert band.from_hz == pytest.approx(low, rel=0.01)
+    assert band.to_hz == pytest.approx(high, rel=0.01)
+    assert low == pytest.approx(45.7e3, rel=0.01) and high == pytest.approx(218.9e3, rel=0.01)
+
+
+@pytest.mark.parametrize("deeper", [1, 2])
+def test_amplified_band_follows_the_deeper_peak(simulate, deeper):
+    gains = {"g1": 1.5, "g2": 1.5}
+    gains[f"g{deeper}"] = 3.0
+    band = amplified(simulate, q1=5, q2=5, **gains)
+    f0 = 1e5 if deeper == 1 else 1e7
+    low, high = band_edges(f0, 3.0, 5.0)
+    assert band.lowest_db == pytest.approx(-20 * np.log10(3.0), abs=0.05)
+    assert band.lowest_hz == pytest.approx(f0, rel=0.025)
+    assert band.from_hz == pytest.approx(low, rel=0.01)
+    assert band.to_hz == pytest.approx(high, rel=0.01)
+
+
+def test_amplified_band_open_at_the_record_end(simulate):
+    band = amplified(simulate, f1="30meg", q1=0.5)
+    assert band.to_hz is None
+    assert band.from_hz is not None and band.from_hz < 30e6
+
+
+def test_no_amplified_band_for_a_low_pass(simulate):
+    data = read_wrdata(simulate("rc_lowpass.sp") / "psrr.dat")
+    band = amplified_band(data["frequency"], data["vin"], data["vout"])
+    assert band.from_hz is None and band.to_hz is None
+    assert band.lowest_db == pytest.approx(0.0, abs=1e-4)
+
+
+def test_amplified_band_rejects_bad_records():
+    frequency = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError):
+        amplified_band(frequency, np.ones(3), np.array([1.0, 0.0, 1.0]))
+    with pytest.raises(MeasureError):
+        amplified_band(frequency, np.ones(2), np.ones(3))
+    with pytest.raises(MeasureError):
+        amplified_band(frequency[::-1], np.ones(3), np.ones(3))

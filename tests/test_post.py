@@ -47,13 +47,28 @@ def test_psrr_figures(simulate, post, tmp_path):
     result, figures = post("psrr", folder)
     assert result.returncode == 0, result.stderr
     assert set(figures) == {
-        "psrr_10hz_db", "psrr_100khz_db", "psrr_1mhz_db", "vout_dc_active_10m_v", "well_shift_dc_active_10m_v"
+        "psrr_10hz_db", "psrr_100khz_db", "psrr_1mhz_db", "vout_dc_active_10m_v", "well_shift_dc_active_10m_v",
+        "psrr_lowest_db", "psrr_lowest_hz",
     }
     assert figures["vout_dc_active_10m_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["well_shift_dc_active_10m_v"] == pytest.approx(0.2, abs=1e-6)
     assert figures["psrr_10hz_db"] == pytest.approx(0.0, abs=1e-4)
     assert figures["psrr_100khz_db"] == pytest.approx(one_pole_psrr_db(1e5, 1e-6), abs=0.02)
     assert figures["psrr_1mhz_db"] == pytest.approx(one_pole_psrr_db(1e6, 1e-6), abs=0.02)
+
+
+def test_psrr_band_below_0db(simulate, post, tmp_path):
+    folder = tmp_path / "peak"
+    folder.mkdir()
+    shutil.copy(simulate("resonant_peaks.sp", f1="3meg") / "psrr.dat", folder / "psrr.dat")
+    copy_point(simulate, folder, "active_10m")
+    result, figures = post("psrr", folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["psrr_1mhz_db"] == pytest.approx(-20 * np.log10(2 / abs(1 + 1j * (1 / 3 - 3)) + 1e-3), abs=0.02)
+    assert figures["psrr_lowest_db"] == pytest.approx(-20 * np.log10(2.001), abs=0.01)
+    assert figures["psrr_lowest_hz"] == pytest.approx(3e6, rel=0.025)
+    assert figures["psrr_below_0db_from_hz"] == pytest.approx(3e6 * 0.457, rel=0.01)
+    assert figures["psrr_below_0db_to_hz"] == pytest.approx(3e6 * 2.189, rel=0.01)
 
 
 def test_psrr_sleep_figure(simulate, post, tmp_path):
