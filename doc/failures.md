@@ -32,7 +32,7 @@ In the fixed-seed mismatch runs of regulation and well_level, 11 to 14 of the 90
 
 ## Range change
 
-A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open.
+A range change moved VOUT by about 100 mV (range_change bench, tt), with the well jumping 0.1 V as ff_amp's 16 uA sink came and went. Slowing VBNA to a 2 us ramp cut the well's jump, but the output now moves by 160 mV at tt: the error amplifier's and buffer's operating points move with their currents as VBNA ramps. The row is a stretch row and stays open. Its fast part turned out to come from the gate buffer's switches and the bias lines (range_change, under the attempts below).
 
 ## Pass device layout
 
@@ -173,9 +173,11 @@ At 1 MHz the loop's gain is about one and ff_amp's own gain has fallen, so the r
 2. VBNA ramped over 2 us: 160 mV at tt.
 3. Active pull-up leg cut with the active follower fingers: 113 to 144 mV over the corners (range_change, signoff sim, core extracted).
 
-The output moves because the error amplifier's and the buffer's operating points move with their currents while VBNA ramps, faster than the loop follows in sleep. Holding the error amplifier's output through the change (a sample-and-hold on EAOUT during the ramp) is the next step and is not built.
+These three attempts took the output's movement for the error amplifier's and the buffer's operating points following their currents while VBNA ramps. The probes below show a faster cause in the gate buffer and the bias lines.
 
-A finer look at the tt run (range_change deck with VOUT, GATE, EAOUT, WELL, VBNA and ACT written every nanosecond, core extracted) splits the excursion in two. Within 30 ns of RANGE falling, VOUT drops by 108 mV and is back within 23 mV of 0.90 V after 100 ns, and the same happens upwards (117 mV) when RANGE rises. No current that the run shows can do that: 100 mV on the 50 pF output in 25 ns needs about 200 mA, while the supply current moves by 0.35 mA, and the run with reltol = 1e-5 gives the same. Its cause is not found, so this fast part may be a numerical artefact of the run. What follows is slower and plain: 20 to 23 mV below 0.90 V for about a microsecond after RANGE falls, as the gate rises by 17 mV when the active follower fingers leave, and up to 70 mV above it while the active legs join. The behavioural model gives 16 to 17 mV when RANGE falls and 3 mV when it rises (range toggles record, tt), so it follows the slower part when the range falls and misses it when the range rises.
+A finer look at the tt run (range_change deck with VOUT, GATE, EAOUT, WELL, VBNA and ACT written every nanosecond, core extracted) splits the excursion in two. Within 30 ns of RANGE falling, VOUT drops by 108 mV and is back within 23 mV of 0.90 V after 100 ns, and the same happens upwards (117 mV) when RANGE rises. This note first called that fast part a possible numerical artefact, reckoning that 100 mV on the 50 pF output in 25 ns needs about 200 mA. It needs 50 pF x 0.1 V / 25 ns = 0.2 mA, a fifth of the 1 mA load, so the fast part is real and the earlier reckoning was wrong by a factor of 1000.
+
+A second probe shows where it comes from (range_change deck at tt, schematic, with the gate buffer's inner nodes written every 2 ns). When RANGE falls and ACT with it, the active fingers' drain (fad) rises by 0.861 V in 13 ns, and through the active follower's gate capacitance it lifts the follower's input (`shifted`) by 75.9 mV, from 0.474 to 0.550 V, which the 1.5 uA NMOS shift pulls back only slowly. The active pull-up's gate (pac) rises only 0.18 V in the first 30 ns, so that leg keeps sourcing into GATE with only the sleep finger to sink it. GATE rises 12.3 mV (0.8517 to 0.8640 V). At 1 mA the pass device is near weak inversion (gm about 25 mS), so 12 mV takes a few tenths of a milliampere off its current, and VOUT falls 83.4 mV in 33 ns (50 pF x 83 mV / 33 ns = 0.13 mA). On the way back (RANGE rising at 60 us) `shifted` falls 111.9 mV, GATE falls 29 mV and VOUT rises 111.1 mV in 34 ns. The bias lines move too: going to sleep VBNA falls from 0.328 to 0.136 V within 200 ns, not over the 2 us that bias.spice intended, and WELL rises 44.7 mV within 279 ns as ff_amp's 16 uA sink leaves; going to active VBN sags 16.9 mV while VBNA is charged out of it, and VQ falls 16.5 mV. Each millivolt at GATE moved VOUT by about 7 mV before the loop answered. The cure is a range change that kicks neither `shifted` nor GATE, with the active legs leaving no faster than they join and VBNA charged from a source of its own.
 
 ## vout_low, vout_high, well_shift_low and well_shift_high: every mismatch sample measured, met
 
