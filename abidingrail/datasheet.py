@@ -696,6 +696,7 @@ def ports():
 def conditions(corners):
     rows = [
         ("supply VIN", "1.15", "1.32", "V"),
+        ("supply ramp from 0 V to 1.15 V", "", "10", "us"),
         ("temperature", "0", "85", "C"),
         ("load current, active range (RANGE high)", "0.5", "10", "mA"),
         ("load current, sleep range (RANGE low)", "0.01", "1", "mA"),
@@ -711,6 +712,13 @@ def conditions(corners):
     return f"""## Operating conditions
 
 {markdown_table(("condition", "min", "max", "unit"), rows)}
+
+VIN must rise from 0 V to its range within 10 us, with VREF and IBIAS already present. Bias-good is a
+timer that the bias current starts, so a slower ramp (100 us or 1 ms) ends the well preset while VIN is
+still low. The well then stays near VIN, the feed-forward is lost, and the PSRR and ripple headroom rows
+fail. A reference or bias current that arrives after the supply, or a dip of VIN below its range that
+does not reach 0 V, leaves the well outside its window for milliseconds, so after such a dip VIN must
+fall to 0 V before it rises again.
 
 The ripple limit is set by the well's forward bias. Under 30 mV of ripple the well falls more than
 0.3 V below the source (see the recorded runs below), so 10 mV is what the part allows. Every figure
@@ -815,8 +823,8 @@ are {margins}.
 
 {caption(runs, runs.signoff, 'loop_gain', ('tt',))}
 
-Start-up from VIN = 0 with a 10 us supply ramp, one chip in each range, 0.9 kOhm load, no initial
-operating point.
+Start-up from VIN = 0 with a 10 us supply ramp, the longest that the part allows (see the operating
+conditions), one chip in each range, 0.9 kOhm load, no initial operating point.
 
 ![start-up]({relative}/startup.png)
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation only, and the plan was fixed after each finding. A second set of cases came later from a reading of the plan and the specification. This table keeps each failing case, its severity, the fix (or the reason there is none) and the test or run that covers it.
 
-A review of the first whole circuit on transistors, from its netlists, benches, a full sign-off run and kit device sweeps, added cases C1 to C8. Their figures come from ``signoff sim`` and ``signoff run`` of ``signoff/abidingrail.toml`` with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, unless a row says otherwise.
+A review of the first whole circuit on transistors, from its netlists, benches, a full sign-off run and kit device sweeps, added cases C1 to C8. Their figures come from ``signoff sim`` and ``signoff run`` of ``signoff/abidingrail.toml`` with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic, unless a row says otherwise. Case C9 came from power-up runs outside the start-up bench's conditions.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,8 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - note
      - Stated as the ripple amplitude limit; 10 mV is the specification's.
      - ``ripple`` also runs 30 mV: the well falls 0.343, 0.344 and 0.302 V below the source at tt, ss and ff with 30 mV, against 0.254, 0.259 and 0.246 V with 10 mV.
+   * - C9
+     - A slow supply ramp, a late VREF or IBIAS, or a dip short of 0 V ends the well preset early, leaving the well near VIN.
+     - major
+     - None; the datasheet states the conditions.
+     - ``startup``, 10 us ramp only.

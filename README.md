@@ -59,7 +59,7 @@ The error amplifier drives the pass gate through the gate buffer, an NMOS source
 
 Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_T + r_ff || R_par) into the well, and a slow gm-C servo holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does, and r_T, a triode PMOS on a fixed current, rises with temperature so that K falls from ss and 0 C to ff and 85 C as the optimum does. Clamps push the well back once it leaves VIN - 0.28 V to VIN - 0.12 V, and add no conductance to the gain network inside that window. They can put at most a quarter of a microampere into the gain tap, so after a supply step they hold the well about 0.30 V below the source until the servo has caught up (supply_step run), and the lower clamp's mirror carries 4 pF so that its loop stays stable once it engages.
 
-The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts at VP.
+The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts near VP at tt and ss. At ff the preset ends before the well reaches VP (the start-up run's largest well drop there is 0.116 V, core extracted), and the servo then brings the well into its window. The supply ramp that the part allows, and the order in which VREF and IBIAS must arrive, are in the datasheet's operating conditions.
 
 
 ## Behavioural model

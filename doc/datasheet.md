@@ -50,6 +50,7 @@ so the netlist column below is read from the cells that each run simulated.
 | condition | min | max | unit |
 |---|---|---|---|
 | supply VIN | 1.15 | 1.32 | V |
+| supply ramp from 0 V to 1.15 V |  | 10 | us |
 | temperature | 0 | 85 | C |
 | load current, active range (RANGE high) | 0.5 | 10 | mA |
 | load current, sleep range (RANGE low) | 0.01 | 1 | mA |
@@ -57,6 +58,13 @@ so the netlist column below is read from the cells that each run simulated.
 | bias current IBIAS | 1.0 | 1.0 | uA |
 | output capacitance (cap_cmim on chip) | 50 | 50 | pF |
 | supply ripple, peak, at 100 kHz |  | 10 | mV |
+
+VIN must rise from 0 V to its range within 10 us, with VREF and IBIAS already present. Bias-good is a
+timer that the bias current starts, so a slower ramp (100 us or 1 ms) ends the well preset while VIN is
+still low. The well then stays near VIN, the feed-forward is lost, and the PSRR and ripple headroom rows
+fail. A reference or bias current that arrives after the supply, or a dip of VIN below its range that
+does not reach 0 V, leaves the well outside its window for milliseconds, so after such a dip VIN must
+fall to 0 V before it rises again.
 
 The ripple limit is set by the well's forward bias. Under 30 mV of ripple the well falls more than
 0.3 V below the source (see the recorded runs below), so 10 mV is what the part allows. Every figure
@@ -150,8 +158,8 @@ are 74.4 deg at 500 uA active, 76.2 deg at 1 mA active, 77.7 deg at 10 mA active
 
 Source: loop_gain at tt, core extracted, from the sign-off run `signoff run signoff/abidingrail.toml` (in build/signoff/abidingrail).
 
-Start-up from VIN = 0 with a 10 us supply ramp, one chip in each range, 0.9 kOhm load, no initial
-operating point.
+Start-up from VIN = 0 with a 10 us supply ramp, the longest that the part allows (see the operating
+conditions), one chip in each range, 0.9 kOhm load, no initial operating point.
 
 ![start-up](datasheet/startup.png)
 
@@ -377,6 +385,14 @@ From the sign-off run's table and signoff/pending.
 - `range_change` (largest output excursion when the range pin toggles under a 1 mA load, at most 20 mV): missed (stretch), worst 144 mV at fast (ff, 1.32 V, 85 C). It is a stretch row and gates nothing.
 - abidingrail:faults:model_k_wrong_load: Listed miss, not caught: with the patch the model still matches the transistors at 100 kHz within 0.87, 0.31 and 1.06 dB at tt, slow and fast (model bench on a patched copy), because K at 0.5 mA in place of 10 mA (6.35 against 6.83 at tt) moves the model's PSRR at 100 kHz by under 1 dB, where the ripple that the feed-forward leaves is set by K's 7.6 deg lag and not by its size; the patch moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares.
 - supply_step: Design review finding 3 stays open: in the supply_step run (core extracted) a 20 mV supply drop takes the well 0.29 to 0.32 V below the source and a 50 mV drop 0.40 to 0.44 V at its peak and above 0.3 V for up to 1.1 ms, and a 50 mV rise leaves ff_amp 0.06 V of headroom; the clamps hold about 0.30 V, not the planned 0.28 V.
+- error_amp: Not drawn: layout with its input pair in common centroid and mirrors interleaved, then signoff/error_amp.toml (row psrr_10hz).
+- gate_buffer: Not drawn: layout with the follower fingers in one well, then signoff/gate_buffer.toml (row load_step_dv).
+- divider: Not drawn: nine units in one row between dummy strips with C_FF beside FB, then signoff/divider.toml (row pm_active).
+- bias: Not drawn: unit devices in arrays with the IBIAS diode among them, then signoff/bias.toml (row startup_well).
+- load_tracker: Not drawn: holding pair matched, then signoff/load_tracker.toml (row psrr_sleep_10khz).
+- bleeder: Not drawn: diode among its 25 sink fingers, then signoff/bleeder.toml (row vout_high, 30 samples).
+- abidingrail_core: Not assembled: the nine blocks placed and wired, DRC and LVS of the whole core, its LEF abstract and signoff/abidingrail_core.toml (row psrr_100khz with the whole core extracted).
+- core_layout_fault: Not built: a planted fault in the core's assembly script, caught by lvs of abidingrail_core.
 
 ## Layout
 
