@@ -74,10 +74,7 @@ corners: layout $(OSDI)
 	signoff run $(CONFIG)
 	signoff sim $(CONFIG) ff_gain ea_window load_step_sleep range_change well_supply --corner tt,slow,fast \
 	  --samples 0 --out $(BUILD)/corners
-# ff_amp oscillates after the 50 mV supply drop, so supply_step's post script fails on that
-# step's recovery at every corner; the datasheet takes the figures that it measured from its
-# post.log, and make goes on
-	-signoff sim $(CONFIG) supply_step --corner tt,slow,fast --samples 0 --out $(BUILD)/supply_step
+	signoff sim $(CONFIG) supply_step --corner tt,slow,fast --samples 0 --out $(BUILD)/supply_step
 
 signoff: corners
 

@@ -718,7 +718,8 @@ timer that the bias current starts, so a slower ramp (100 us or 1 ms) ends the w
 still low. The well then stays near VIN, the feed-forward is lost, and the PSRR and ripple headroom rows
 fail. A reference or bias current that arrives after the supply, or a dip of VIN below its range that
 does not reach 0 V, leaves the well outside its window for milliseconds, so after such a dip VIN must
-fall to 0 V before it rises again.
+fall to 0 V before it rises again. The start-up run below gives IBIAS from t = 0 and ramps VREF with
+VIN, and a VREF held at 0.40 V before VIN rises was not run.
 
 The ripple limit is set by the well's forward bias. Under 30 mV of ripple the well falls more than
 0.3 V below the source (see the recorded runs below), so 10 mV is what the part allows. Every figure

@@ -28,7 +28,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - Supply steps moved the well by (K - 1) times the step for as long as the servo took.
      - blocker
      - Servo corner near 30 Hz; the well is clamped to VIN - 0.28 V .. VIN - 0.12 V.
-     - ``ripple`` rows and the ``supply_step`` run (VIN by 20 and 50 mV both ways, 1 us edges, each held 25 ms), at every corner. It first showed ff_amp oscillating at 2.2 MHz once the lower clamp engaged after a 50 mV drop, fixed with 4 pF on the clamp's mirror gate. The well now recovers from every step in 3.0 to 9.7 ms, but the clamps hold about 0.30 V, not 0.28 V: a 20 mV drop gives 0.29 to 0.32 V below the source and a 50 mV drop 0.40 to 0.44 V at its peak, and a 50 mV rise leaves ff_amp 0.06 V of headroom. This finding stays open (doc/failures.md, signoff/pending).
+     - ``ripple`` rows and the ``supply_step`` run (VIN by 20 and 50 mV both ways, 1 us edges, each held 25 ms), at every corner. It first showed ff_amp oscillating at 2.2 MHz once the lower clamp engaged after a 50 mV drop, fixed with 4 pF on the clamp's mirror gate. The well now recovers from every step in 3.0 to 9.7 ms, but the clamps hold about 0.30 V, not 0.28 V: a 20 mV drop gives 0.29 to 0.32 V below the source and a 50 mV drop 0.39 to 0.44 V at its peak, and a 50 mV rise leaves ff_amp 0.06 V of headroom. This finding stays open (doc/failures.md, signoff/pending).
    * - 4
      - A ground-referenced r_ff gate made K far too high at the slow corner and too low at the fast one.
      - blocker
@@ -100,7 +100,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - Stated as the ripple amplitude limit; 10 mV is the specification's.
      - ``ripple`` also runs 30 mV: the well falls 0.343, 0.344 and 0.302 V below the source at tt, ss and ff with 30 mV, against 0.254, 0.259 and 0.246 V with 10 mV.
    * - C9
-     - A slow supply ramp, a late VREF or IBIAS, or a dip short of 0 V ends the well preset early, leaving the well near VIN.
+     - A slow supply ramp, late VREF or IBIAS, or a dip short of 0 V upsets the well preset, leaving the well outside its window for milliseconds.
      - major
      - None; the datasheet states the conditions.
      - ``startup``, 10 us ramp only.

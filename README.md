@@ -51,7 +51,7 @@ The other rows, with the core extracted:
 | whole circuit, settled output error, every corner | at most 4 % | 0.35 % | ss | met |
 | model against transistors, PSRR at 100 kHz (model) | at most 3 dB | 0.28 dB (0.27 ss, 0.04 ff) | tt | met |
 
-The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. Every mismatch sample of regulation and well_level now finds its operating point, because the sweep's first point starts Newton's method from VOUT = 0.9 V (doc/failures.md). The recorded runs with no locked row, each with the core extracted (`make corners`), are in the datasheet with their figures. K = WELL/VIN lies within 6.3 % of the pass device's optimum at every corner (ff_gain), the error amplifier keeps at least 53.4 dB at 10 Hz (ea_window), and a load step between 10 uA and 1 mA in sleep moves VOUT by at most 160 mV (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.360 V below the source (ripple), so 10 mV is the ripple that the datasheet allows. The supply_step run steps VIN by 20 and 50 mV both ways: the well recovers from every step within 3.0 to 9.7 ms, but the clamps hold it about 0.30 V below the source rather than 0.28 V, so a 20 mV drop takes it to 0.29 to 0.32 V and a 50 mV drop briefly to 0.40 to 0.44 V, and a 50 mV rise leaves ff_amp 0.06 V of headroom (design review finding 3, open in signoff/pending). The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
+The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. Every mismatch sample of regulation and well_level now finds its operating point, because the sweep's first point starts Newton's method from VOUT = 0.9 V (doc/failures.md). The recorded runs with no locked row, each with the core extracted (`make corners`), are in the datasheet with their figures. K = WELL/VIN lies within 6.3 % of the pass device's optimum at every corner (ff_gain), the error amplifier keeps at least 53.4 dB at 10 Hz (ea_window), and a load step between 10 uA and 1 mA in sleep moves VOUT by at most 160 mV (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.360 V below the source (ripple), so 10 mV is the ripple that the datasheet allows. The supply_step run steps VIN by 20 and 50 mV both ways: the well recovers from every step within 3.0 to 9.7 ms, but the clamps hold it about 0.30 V below the source rather than 0.28 V, so a 20 mV drop takes it to 0.29 to 0.32 V and a 50 mV drop briefly to 0.39 to 0.44 V, and a 50 mV rise leaves ff_amp 0.06 V of headroom (design review finding 3, open in signoff/pending). The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
 
 ## How it works
 
@@ -59,7 +59,7 @@ The error amplifier drives the pass gate through the gate buffer, an NMOS source
 
 Above a few hundred hertz the loop's gain falls, and the feed-forward path takes over. The level shift makes VP = VIN - 0.20 V with unity ripple gain, ff_amp amplifies VP by K = 1 + R2/(R1a + r_T + r_ff || R_par) into the well, and a slow gm-C servo holds the well's dc level at VP. The load tracker turns the replica current into the gate voltage of r_ff, a triode PMOS, so that K rises with the load as the pass device's optimum K does, and r_T, a triode PMOS on a fixed current, rises with temperature so that K falls from ss and 0 C to ff and 85 C as the optimum does. Clamps push the well back once it leaves VIN - 0.28 V to VIN - 0.12 V, and add no conductance to the gain network inside that window. They can put at most a quarter of a microampere into the gain tap, so after a supply step they hold the well about 0.30 V below the source until the servo has caught up (supply_step run), and the lower clamp's mirror carries 4 pF so that its loop stays stable once it engages.
 
-The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts near VP at tt and ss. At ff the preset ends before the well reaches VP (the start-up run's largest well drop there is 0.116 V, core extracted), and the servo then brings the well into its window. The supply ramp that the part allows, and the order in which VREF and IBIAS must arrive, are in the datasheet's operating conditions.
+The bias block copies IBIAS into every block through two gate lines: VBN for the sleep legs and VBNA, which carries VBN in the active range and 0 V in sleep, for the legs that the active range adds. VBNA ramps over about 2 us and joins only after bias-good, about 40 us after the bias is up. Until then the well is held near VIN by a weak pull-up and the servo's integrator is preset, so that the well starts near VP at tt and ss. At ff the preset ends before the well reaches VP. In the start-up run (core extracted) the well falls at most 0.116 V below the source there, and when the run ends at 210 us it is 0.086 V below the source in the active range and has moved by about 3 mV in the last 160 us. At that rate the servo would need about 5 ms to bring the well into its 0.18 to 0.22 V window. The supply ramp that the part allows, and the order in which VREF and IBIAS must arrive, are in the datasheet's operating conditions.
 
 
 ## Behavioural model

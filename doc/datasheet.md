@@ -64,7 +64,8 @@ timer that the bias current starts, so a slower ramp (100 us or 1 ms) ends the w
 still low. The well then stays near VIN, the feed-forward is lost, and the PSRR and ripple headroom rows
 fail. A reference or bias current that arrives after the supply, or a dip of VIN below its range that
 does not reach 0 V, leaves the well outside its window for milliseconds, so after such a dip VIN must
-fall to 0 V before it rises again.
+fall to 0 V before it rises again. The start-up run below gives IBIAS from t = 0 and ramps VREF with
+VIN, and a VREF held at 0.40 V before VIN rises was not run.
 
 The ripple limit is set by the well's forward bias. Under 30 mV of ripple the well falls more than
 0.3 V below the source (see the recorded runs below), so 10 mV is what the part allows. Every figure
@@ -384,7 +385,7 @@ From the sign-off run's table and signoff/pending.
 - `psrr_1mhz` (PSRR at 1 MHz, active range, 10 mA, at least 20 dB): missed (stretch), worst 5.80 dB at slow (ss, 1.15 V, 0 C). It is a stretch row and gates nothing.
 - `range_change` (largest output excursion when the range pin toggles under a 1 mA load, at most 20 mV): missed (stretch), worst 144 mV at fast (ff, 1.32 V, 85 C). It is a stretch row and gates nothing.
 - abidingrail:faults:model_k_wrong_load: Listed miss, not caught: with the patch the model still matches the transistors at 100 kHz within 0.87, 0.31 and 1.06 dB at tt, slow and fast (model bench on a patched copy), because K at 0.5 mA in place of 10 mA (6.35 against 6.83 at tt) moves the model's PSRR at 100 kHz by under 1 dB, where the ripple that the feed-forward leaves is set by K's 7.6 deg lag and not by its size; the patch moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares.
-- supply_step: Design review finding 3 stays open: in the supply_step run (core extracted) a 20 mV supply drop takes the well 0.29 to 0.32 V below the source and a 50 mV drop 0.40 to 0.44 V at its peak and above 0.3 V for up to 1.1 ms, and a 50 mV rise leaves ff_amp 0.06 V of headroom; the clamps hold about 0.30 V, not the planned 0.28 V.
+- supply_step: Design review finding 3 stays open: in the supply_step run (core extracted) a 20 mV supply drop takes the well 0.29 to 0.32 V below the source and a 50 mV drop 0.39 to 0.44 V at its peak and above 0.3 V for up to 1.1 ms, and a 50 mV rise leaves ff_amp 0.06 V of headroom; the clamps hold about 0.30 V, not the planned 0.28 V.
 - error_amp: Not drawn: layout with its input pair in common centroid and mirrors interleaved, then signoff/error_amp.toml (row psrr_10hz).
 - gate_buffer: Not drawn: layout with the follower fingers in one well, then signoff/gate_buffer.toml (row load_step_dv).
 - divider: Not drawn: nine units in one row between dummy strips with C_FF beside FB, then signoff/divider.toml (row pm_active).
