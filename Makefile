@@ -100,6 +100,8 @@ layout-%: $(LAYOUT_DIR)/%.gds $(LAYOUT_DIR)/%.cdl $(LAYOUT_DIR)/%.extracted.spic
 	grep -q "Number of DRC errors for maximum rule set: 0" $(LAYOUT_DIR)/$*/drc.log \
 	  || { echo "$*: DRC gave no count of errors" >&2; exit 1; }
 	@echo "$*: DRC clean"
+# The deck's LU.b passes an N+ active when any part of it is near a tap, so every part is checked here.
+	$(PYTHON_EXE) layout/latchup.py $(LAYOUT_DIR)/$*.gds --topcell $*
 # run_lvs.py exits 0 on a mismatch too, so its log is judged
 	TMPDIR=$(abspath $(LAYOUT_DIR)/$*/tmp) $(PYTHON_EXE) $(KLAYOUT_TECH)/lvs/run_lvs.py \
 	  --layout=$(LAYOUT_DIR)/$*.gds --netlist=$(LAYOUT_DIR)/$*.cdl --topcell=$* \

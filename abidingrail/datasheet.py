@@ -1121,7 +1121,8 @@ def model_section(model_root, scratch, pending):
         fault_text = ("The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is not "
                       f"caught (signoff/pending): {reason}.")
     else:
-        fault_text = "The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is caught by model_psrr."
+        fault_text = ("The planted fault of the parameter script (K taken at 0.5 mA in place of 10 mA) is caught by "
+                      "model_psrr (doc/failures.md gives the corners and the route).")
 
     first = read_record(records, "ripple", "tt")
     toggles = read_record(records, "toggles", "tt")

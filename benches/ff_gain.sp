@@ -1,6 +1,10 @@
 * ff_gain: well gain K = WELL/VIN against the optimum K, both supply ends, active 0.5, 1 and 10 mA, sleep 1 mA
 .include spice/abidingrail.spice
 
+* Newton starts from the regulated output: from 0 V, the point at ss, 0 C, 1.15 V, active and
+* 0.5 mA found no operating point with the extracted ff_amp
+.nodeset v(vout)=0.9
+
 vsup vs 0 dc {vdd} ac 1
 rsup vs vin 0.5
 vref vr 0 0.4

@@ -3,9 +3,9 @@
 
 * gmin stepping from the start finds more of the mismatch samples' operating points
 .option noopiter
-* and Newton starts from the regulated output: from 0 V, a mismatch sample at ss and 0 C
-* found no operating point with the extracted ff_amp
-.nodeset v(vout)=0.9
+* and Newton starts from the regulated output and the well 0.2 V below the supply: from 0 V,
+* mismatch samples at ss and 0 C found no operating point with the extracted ff_amp
+.nodeset v(vout)=0.9 v(xdut.well)={vdd-0.2}
 
 vsup vs 0 {vdd}
 rsup vs vin 0.5

@@ -9,6 +9,8 @@ from rows import cap, mos, res, run, tap  # noqa: E402
 # Floorplan, rows from the bottom and items from the left; sizes come from the schematic.
 # The twelve gain-network units stand side by side with R2's, R1's and R_par's centroids within
 # a quarter unit of the array's centre, the best that whole units allow; r_T and r_ff follow.
+# Every part of each NMOS lies within 20 um of a substrate tap (latch-up rule LU.b), so the
+# input pair and the clamps' split devices have taps between their halves.
 ROWS = [
     [res("xrp1"), res("xr2a"), res("xr2b"), res("xr1a", reverse=True), res("xr1b"),
      res("xr2c"), res("xr2d"), res("xr2e"), res("xr2f"), res("xr2g"), res("xr1c"), res("xrp2"),
@@ -17,7 +19,7 @@ ROWS = [
     # output sink, tails and input pair (ABBA)
     [tap("VSS"), mos("xosa", "s", 0, 2), tap("VSS"), mos("xosa", "s", 1, 2), mos("xos2", "s"), mos("xos1", "s"),
      tap("VSS"), mos("xit2", "s"), mos("xit1", "s"),
-     mos("xinp", "d", 0, 2), mos("xinm", "s", 0, 2), mos("xinm", "d", 1, 2), mos("xinp", "s", 1, 2),
+     mos("xinp", "d", 0, 2), mos("xinm", "s", 0, 2), tap("VSS"), mos("xinm", "d", 1, 2), mos("xinp", "s", 1, 2),
      mos("xita", "s"), *(mos(f"xit{index}", "d") for index in range(3, 7)), tap("VSS"),
      *(mos(f"xtb{index}", "d") for index in range(1, 9)), tap("VSS")],
 
@@ -28,12 +30,14 @@ ROWS = [
      mos("xclt", "s"), mos("xcld", "d"), mos("xclm", "s"), tap("VIN")],
 
     # upper clamp and the threshold line
-    [tap("VSS"), mos("xcub", "d", 0, 2), mos("xcua", "d"), mos("xcub", "s", 1, 2), tap("VSS"),
+    [tap("VSS"), mos("xcub", "d", 0, 2), tap("VSS"), mos("xcua", "d"), tap("VSS"), mos("xcub", "s", 1, 2),
+     tap("VSS"),
      *(mos(f"xcu{index}", "d") for index in range(1, 9)), tap("VSS"),
      *(mos(f"xcb{index}", "d") for index in range(1, 9)), tap("VSS")],
 
     # lower clamp and its output mirror
-    [tap("VSS"), mos("xcla", "d", 0, 2), mos("xclb", "d"), mos("xcla", "s", 1, 2), tap("VSS"),
+    [tap("VSS"), mos("xcla", "d", 0, 2), tap("VSS"), mos("xclb", "d"), tap("VSS"), mos("xcla", "s", 1, 2),
+     tap("VSS"),
      *(mos(f"xcl{index}", "d") for index in range(1, 9)), tap("VSS"),
      mos("xeld", "s"), mos("xelo", "s"), tap("VSS")],
 

@@ -118,9 +118,11 @@ The first model's operating point failed at fast in the active range and at tt i
 
 The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg at 1 MHz and 0.12 at 10 MHz, well_active run of the model bench, tt), which one pole cannot follow. The fit of K, the servo's corner and K's pole stops at 1 MHz and weights 100 kHz ten times. The model's PSRR at 1 MHz is therefore 0.6 to 0.9 dB above the transistors' (model bench, all corners).
 
-## The model fault is not caught
+## The model fault is caught at tt alone
 
-The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). It moves the model's PSRR at 100 kHz by under 1 dB, and model_psrr stays met at 0.87, 0.31 and 1.06 dB at tt, slow and fast (model bench on a patched copy). At 100 kHz the ripple that the feed-forward leaves is set by K's lag (-7.6 deg at tt), not by its size: sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares. The fault stays in as a listed miss (signoff/pending).
+The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). At slow and fast model_psrr stays met with the patch, at 0.31 and 1.07 dB (model bench on a patched copy, in the sign-off run's faults check). K's size moves the model's PSRR at 100 kHz by little, because the ripple that the feed-forward leaves there is set by K's lag (-7.6 deg at tt): sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt).
+
+At tt the patch is caught, and by another route. With the patched card, gmin and source stepping find no operating point of the model, and the transient fallback settles in the model's second equilibrium: the servo state VQ on the ground rail (its inner node at -0.975 V) and the well held at VIN by its rail clamp (inner node at +0.199 V, where 0 is VP). With VQ at 0 V the well's target K x VP exceeds VIN for any K above 1.2, so the equations allow that state for every card. The well then carries no feed-forward, and the model gives 26.40 dB at 100 kHz against the transistors' 41.37 dB, 14.98 dB apart (model_psrr at most 3 dB). The same card with ff_amp's extraction before its substrate taps, whose parameters differ by under 0.6 % (K's pole 918 against 923 kHz), converged by gmin stepping and matched within 0.87 dB. The catch at tt therefore rests on where the solver lands, not on K. The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares.
 
 ## ff_amp oscillated after a supply drop
 
@@ -128,7 +130,7 @@ The first supply_step run found a limit cycle near 2.2 MHz after a 50 mV drop of
 
 ## The clamps do not hold the planned window
 
-The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the servo too slow to follow a step, they hold about 0.30 V: a 20 mV drop takes VIN - WELL to 0.306, 0.315 and 0.292 V at tt, slow and fast, and a 50 mV drop to a peak of 0.420, 0.437 and 0.395 V, reached within 2 us and held for about 20 us until the lower clamp, slowed by its 4 pF, pulls the well back near 0.30 V; it stays above 0.3 V for 0.44, 0.03 and 1.06 ms; a 50 mV rise leaves ff_amp 0.059 to 0.061 V of headroom against the 0.1 V of the ripple row (supply_step, core extracted). Each clamp can put at most a quarter of a microampere into the gain tap, so it shifts the well only so far, and the lower clamp's new pole lets the first 20 us through (supply_step, tt: VIN - WELL 0.418 V at 2 us, 0.419 V at 10 us, 0.303 V at 30 us). The fix that the figures point to is to let the clamps drive the servo's integrator as well, so that a step is absorbed in microseconds instead of milliseconds; it needs a new net between ff_amp and level_shift and is not built. Design review finding 3 stays open (signoff/pending).
+The clamps were to hold the well between VIN - 0.28 V and VIN - 0.12 V. With the servo too slow to follow a step, they hold about 0.30 V: a 20 mV drop takes VIN - WELL to 0.306, 0.315 and 0.292 V at tt, slow and fast, and a 50 mV drop to a peak of 0.420, 0.437 and 0.395 V, reached within 2 us and held for about 20 us until the lower clamp, slowed by its 4 pF, pulls the well back near 0.30 V; it stays above 0.3 V for 0.44, 0.03 and 1.07 ms; a 50 mV rise leaves ff_amp 0.059 to 0.061 V of headroom against the 0.1 V of the ripple row (supply_step, core extracted). Each clamp can put at most a quarter of a microampere into the gain tap, so it shifts the well only so far, and the lower clamp's new pole lets the first 20 us through (supply_step, tt: VIN - WELL 0.418 V at 2 us, 0.418 V at 10 us, 0.303 V at 30 us). The fix that the figures point to is to let the clamps drive the servo's integrator as well, so that a step is absorbed in microseconds instead of milliseconds; it needs a new net between ff_amp and level_shift and is not built. Design review finding 3 stays open (signoff/pending).
 
 ## Long records: the spur search and the 1 ms record
 
@@ -137,6 +139,12 @@ The first spur search took every one of about 166 000 local peaks of the ripple 
 ## Operating points after the clamp capacitor
 
 The clamp capacitor changed ff_amp's layout and so its extraction, and with it the path that Newton's method takes. A full sign-off run then found no operating point for loop_gain at ff and 85 C at 10 mA (plain Newton, gmin stepping, source stepping and the transient fallback all failed) and for one mismatch sample of regulation and well_level at ss, and ea_window failed at ff. Capacitors do not enter the dc solution, so this is the solver and not the circuit. Gmin stepping from the start (noopiter) or a start from VOUT = 0.9 V (.nodeset) alone each fixed one case and failed another (loop_gain at tt with every block from its schematic failed with the nodeset alone); both together solve every run at every corner, with and without the drawn blocks extracted (loop_gain, ea_window, regulation and well_level, signoff sim and the sign-off run).
+
+## Substrate taps in ff_amp
+
+Three parts of ff_amp's NMOS lay more than 20 um from a substrate tap, against the kit's latch-up rule LU.b, and the kit's KLayout DRC passed the block. In the tail row the taps stood at x = 50.79 and 92.29 um, 41.5 um apart, so the middle of the tail device between them lay up to 41.5 / 2 = 20.75 um from either; in the two clamp rows the taps at x = 1.03 and 43.81 um left the centre device (x = 21.03 to 23.81 um) up to (43.81 - 1.03) / 2 = 21.4 um away. The deck keeps an N+ active whole when any part of it reaches within 20 um of a tap, and each of these devices did at one end. A tap now stands between the two halves of the input pair and on either side of each clamp's centre device, and every part of an NMOS is within 14.5 um of a tap (layout/latchup.py's far_parts with the reach set to 14.5 and 14 um, on build/layout/ff_amp.gds). The block's outline stayed 139.70 x 153.78 um, and its margin at tt went from 51.07 to 50.95 degrees (make layout, ff_loop, ff_amp extracted). make layout now checks every part of each N+ active (layout/latchup.py).
+
+The new extraction also left the ff_gain run at ss and 0 C without an operating point at 1.15 V, active and 0.5 mA (signoff sim, ff_gain, slow). Started from VOUT = 0.9 V (`.nodeset`), as regulation and well_level are, it converges; with gmin stepping from the start in place of the nodeset, or with both, its worst deviation from the optimum K is the same 6.25 %.
 
 # Attempts on rows of the specification
 
@@ -189,3 +197,4 @@ The figures themselves held with a wide margin. The rows stayed open while a few
 
 Over the runs that converge the 3-sigma bounds are 0.8886 to 0.9090 V for the output and 0.1931 to 0.2054 V for the well shift, over the three corners.
 4. With the clamp capacitor in ff_amp the extraction changed and sample 1 at ss failed instead. The sweep's first operating point now starts Newton's method from VOUT = 0.9 V (`.nodeset`), on top of gmin stepping from the start: every sample of regulation and well_level converges at every corner (signoff run, 90 of 90 each), and the rows are met. Sample 1 at ss gives 0.8977 V and 0.1987 V, and as a transient start-up it had settled at 0.898 V.
+5. With substrate taps added to ff_amp, Magic lists its devices in another order, so every sample draws new mismatch for them, and sample 30 at ss found no operating point at the first point of either sweep. An operating point of the same deck with the same options converged to VOUT = 0.9002 V and VIN - WELL = 0.202 V, and a gmin of 1e-12 or a 1 TOhm shunt on every node gave the same point within 1.1 mV; at reltol 1e-5 neither sample 30 nor sample 29, which converges at 1e-4, found one. The sweeps now also start the well 0.2 V below the supply (`.nodeset`): every sample of regulation and well_level converges at every corner (signoff run, spec 22 of 22 met), and sample 30 at ss gives 0.8993 to 0.9005 V and 0.2018 to 0.2024 V.
