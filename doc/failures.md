@@ -120,7 +120,7 @@ The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg 
 
 ## The model fault is caught at tt alone
 
-The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). At slow and fast model_psrr stays met with the patch, at 0.31 and 1.07 dB (model bench on a patched copy, in the sign-off run's faults check). K's size moves the model's PSRR at 100 kHz by little, because the ripple that the feed-forward leaves there is set by K's lag (-7.6 deg at tt): sweeping K in the model at tt gives 40.2, 41.4, 41.6 and 40.6 dB at K = 6.0, 6.35, 6.5 and 7.2, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt).
+The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). At slow and fast model_psrr stays met with the patch, at 0.31 and 1.07 dB (model bench on a patched copy, in the sign-off run's faults check). K's size moves the model's PSRR at 100 kHz by little, because the ripple that the feed-forward leaves there is set by K's lag (-7.0 deg at tt in the model): with K held fixed in the fitted card at tt, the model gives 40.2, 41.4, 41.7, 41.3 and 41.0 dB at K = 6.0, 6.35, 6.5, 7.0 and 7.1, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). At K = 7.2 gmin and source stepping fail as well, and the transient fallback lands in the second state described below (26.4 dB).
 
 At tt the patch is caught, and by another route. With the patched card, gmin and source stepping find no operating point of the model, and the transient fallback settles in the model's second equilibrium: the servo state VQ on the ground rail (its inner node at -0.975 V) and the well held at VIN by its rail clamp (inner node at +0.199 V, where 0 is VP). With VQ at 0 V the well's target K x VP exceeds VIN for any K above 1.2, so the equations allow that state for every card. The well then carries no feed-forward, and the model gives 26.40 dB at 100 kHz against the transistors' 41.37 dB, 14.98 dB apart (model_psrr at most 3 dB). The same card with ff_amp's extraction before its substrate taps, whose parameters differ by under 0.6 % (K's pole 918 against 923 kHz), converged by gmin stepping and matched within 0.87 dB. The catch at tt therefore rests on where the solver lands, not on K. The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares.
 
@@ -142,7 +142,7 @@ The clamp capacitor changed ff_amp's layout and so its extraction, and with it t
 
 ## Substrate taps in ff_amp
 
-Three parts of ff_amp's NMOS lay more than 20 um from a substrate tap, against the kit's latch-up rule LU.b, and the kit's KLayout DRC passed the block. In the tail row the taps stood at x = 50.79 and 92.29 um, 41.5 um apart, so the middle of the tail device between them lay up to 41.5 / 2 = 20.75 um from either; in the two clamp rows the taps at x = 1.03 and 43.81 um left the centre device (x = 21.03 to 23.81 um) up to (43.81 - 1.03) / 2 = 21.4 um away. The deck keeps an N+ active whole when any part of it reaches within 20 um of a tap, and each of these devices did at one end. A tap now stands between the two halves of the input pair and on either side of each clamp's centre device, and every part of an NMOS is within 14.5 um of a tap (layout/latchup.py's far_parts with the reach set to 14.5 and 14 um, on build/layout/ff_amp.gds). The block's outline stayed 139.70 x 153.78 um, and its margin at tt went from 51.07 to 50.95 degrees (make layout, ff_loop, ff_amp extracted). make layout now checks every part of each N+ active (layout/latchup.py).
+Three parts of ff_amp's NMOS lay more than 20 um from a substrate tap, against the kit's latch-up rule LU.b, and the kit's KLayout DRC passed the block. In the tail row the taps stood at x = 50.79 and 92.29 um, 41.5 um apart, so the middle of the tail device between them lay up to 41.5 / 2 = 20.75 um from either; in the two clamp rows the taps at x = 1.03 and 43.81 um left the middle of the centre device (its part from x = 21.03 to 23.81 um) up to (43.81 - 1.03) / 2 = 21.4 um away. The deck keeps an N+ active whole when any part of it reaches within 20 um of a tap, and each of these devices did at one end. A tap now stands between the two halves of the input pair and on either side of each clamp's centre device, and every part of an NMOS is within 14.5 um of a tap (layout/latchup.py's far_parts with the reach set to 14.5 and 14 um, on build/layout/ff_amp.gds). The block's outline stayed 139.70 x 153.78 um, and its margin at tt went from 51.07 to 50.95 degrees (make layout, ff_loop, ff_amp extracted). make layout now checks every part of each N+ active (layout/latchup.py).
 
 The new extraction also left the ff_gain run at ss and 0 C without an operating point at 1.15 V, active and 0.5 mA (signoff sim, ff_gain, slow). Started from VOUT = 0.9 V (`.nodeset`), as regulation and well_level are, it converges; with gmin stepping from the start in place of the nodeset, or with both, its worst deviation from the optimum K is the same 6.25 %.
 
@@ -197,4 +197,4 @@ The figures themselves held with a wide margin. The rows stayed open while a few
 
 Over the runs that converge the 3-sigma bounds are 0.8886 to 0.9090 V for the output and 0.1931 to 0.2054 V for the well shift, over the three corners.
 4. With the clamp capacitor in ff_amp the extraction changed and sample 1 at ss failed instead. The sweep's first operating point now starts Newton's method from VOUT = 0.9 V (`.nodeset`), on top of gmin stepping from the start: every sample of regulation and well_level converges at every corner (signoff run, 90 of 90 each), and the rows are met. Sample 1 at ss gives 0.8977 V and 0.1987 V, and as a transient start-up it had settled at 0.898 V.
-5. With substrate taps added to ff_amp, Magic lists its devices in another order, so every sample draws new mismatch for them, and sample 30 at ss found no operating point at the first point of either sweep. An operating point of the same deck with the same options converged to VOUT = 0.9002 V and VIN - WELL = 0.202 V, and a gmin of 1e-12 or a 1 TOhm shunt on every node gave the same point within 1.1 mV; at reltol 1e-5 neither sample 30 nor sample 29, which converges at 1e-4, found one. The sweeps now also start the well 0.2 V below the supply (`.nodeset`): every sample of regulation and well_level converges at every corner (signoff run, spec 22 of 22 met), and sample 30 at ss gives 0.8993 to 0.9005 V and 0.2018 to 0.2024 V.
+5. With substrate taps added to ff_amp, Magic lists its devices in another order, and ngspice hands out each sample's seeded mismatch draws in netlist order, so ff_amp's devices drew new values, and sample 30 at ss found no operating point at the first point of either sweep. An operating point of the same deck with the same options converged to VOUT = 0.9002 V and VIN - WELL = 0.202 V, and a gmin of 1e-12 or a 1 TOhm shunt on every node gave the same point within 1.1 mV; at reltol 1e-5 the sweep found none for sample 29 either, which converges at 1e-4, so the tighter tolerance does not separate the two. The sweeps now also start the well 0.2 V below the supply (`.nodeset`): every sample of regulation and well_level converges at every corner (signoff run, spec 22 of 22 met), and sample 30 at ss gives 0.8993 to 0.9005 V and 0.2018 to 0.2024 V.
