@@ -33,7 +33,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - A ground-referenced r_ff gate made K far too high at the slow corner and too low at the fast one.
      - blocker
      - The replica current feeds a PMOS diode hung from a copy of VP, whose gate drives r_ff in the R1 leg.
-     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within 6.3 % of the optimum everywhere (worst 4.2 % at tt, 6.3 % at ss and 0 C, 5.3 % at ff and 85 C, where K was about half the optimum before C2; ``make corners``, with the clamp capacitor in ff_amp).
+     - ``ff_gain`` run (K at 1 kHz and 100 kHz against the optimum K over 0.5 to 10 mA at both supply ends and at 1 mA in sleep) at tt, ss and ff: K is within 7.0 % of the optimum everywhere (worst 4.7 % at tt, 7.0 % at ss and 0 C, 5.7 % at ff and 85 C, where K was about half the optimum before C2; ``make corners``, with the clamp capacitor in ff_amp).
    * - 5
      - The FB node's pole (222 kOhm against 80 to 340 fF) sat at 2 to 9 MHz, near the crossover.
      - major
@@ -43,7 +43,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - VQ's output impedance added to R1 and took 13 to 35% off K at 100 kHz.
      - major
      - VQ is driven by a follower whose output impedance is under 5% of the R1 leg at 100 kHz.
-     - ``ff_gain`` run at tt, ss and ff: K at 100 kHz is within 4.7 % (worst in sleep at 1 mA and 1.32 V, ss) of K at 1 kHz at every load, supply end and corner.
+     - ``ff_gain`` run at tt, ss and ff: K at 100 kHz is within 5.4 % (worst in sleep at 1 mA and 1.32 V, ss) of K at 1 kHz at every load, supply end and corner.
    * - 7
      - At ff and 85 C the pass device leaked about 20 uA with its gate at VIN, more than the 10 uA minimum load can absorb.
      - blocker
@@ -68,7 +68,7 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - At ff K was 2.95 to 3.17 at 1 kHz and 3.56 to 3.86 at 100 kHz against an optimum near 6, because the clamps' output devices leaked about 1 uS into VM. At ss K was 6.2 against 7.4.
      - blocker
      - Clamps that subtract half their tail before a PMOS output mirror, so they add no conductance below their threshold; r_T, a triode PMOS on a fixed eighth of IBIAS, so that K follows the optimum over temperature; seven R2 units.
-     - ``ff_gain`` at every corner and both supply ends (see entries 4 and 6); ``psrr_100khz`` 40.2 dB at ss, 41.4 dB at tt and 42.0 dB at ff.
+     - ``ff_gain`` at every corner and both supply ends (see entries 4 and 6); ``psrr_100khz`` 40.3 dB at ss, 41.4 dB at tt and 42.0 dB at ff.
    * - C3
      - 11 to 13 of the 90 mismatch samples of regulation and well_level found no operating point.
      - major
@@ -83,12 +83,12 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - Load steps in the sleep range and the range change under 1 mA move VOUT by 100 to 160 mV.
      - minor here
      - Recorded; the range change is a stretch row.
-     - ``load_step_sleep`` and ``range_change`` runs at every corner: load_step_sleep moves VOUT by 159.7, 140.3 and 138.9 mV at tt, ss and ff and settles within 1.7, 1.8 and 1.5 us; range_change moves it by 124.8, 113.4 and 143.9 mV.
+     - ``load_step_sleep`` and ``range_change`` runs at every corner: load_step_sleep moves VOUT by 159.7, 140.3 and 138.9 mV at tt, ss and ff and settles within 1.7, 1.8 and 1.5 us; range_change moves it by 124.7, 113.4 and 143.8 mV.
    * - C6
      - The well's drop during start-up was 0.294 V at tt against 0.3 V.
      - minor
      - Each clamp's output limited to about 1/4 uA, and 2 pF from VIN to WELL, which holds the well while the weak pull-up is below its threshold.
-     - ``startup_well``: 0.239 V at tt, 0.229 V at ss and 0.116 V at ff.
+     - ``startup_well``: 0.237 V at tt, 0.229 V at ss and 0.115 V at ff.
    * - C7
      - The AC benches printed no dc check, so a failed operating point could give a plausible but wrong figure.
      - minor
@@ -98,9 +98,14 @@ A review of the first whole circuit on transistors, from its netlists, benches, 
      - With 30 mV of ripple at 100 kHz the clamps do not hold the well.
      - note
      - Stated as the ripple amplitude limit; 10 mV is the specification's.
-     - ``ripple`` also runs 30 mV: the well falls 0.343, 0.344 and 0.302 V below the source at tt, ss and ff with 30 mV, against 0.254, 0.259 and 0.246 V with 10 mV.
+     - ``ripple`` also runs 30 mV: the well falls 0.347, 0.360 and 0.330 V below the source at tt, ss and ff with 30 mV, against 0.254, 0.259 and 0.247 V with 10 mV.
    * - C9
      - A slow supply ramp, late VREF or IBIAS, or a dip short of 0 V upsets the well preset, leaving the well outside its window for milliseconds.
      - major
      - None; the datasheet states the conditions.
      - ``startup``, 10 us ramp only.
+   * - C10
+     - ff_amp's loop had 44.9 deg in sleep at 10 uA with ss transistors and bcs passives.
+     - minor
+     - R_Z raised from 120 to 200 kOhm.
+     - Row ``pm_ff_amp_sleep_10u_ss_rc_bcs`` of runs/crossings.toml (``make crossings``): 48.1 deg.

@@ -42,7 +42,7 @@ ROWS = [
      mos("xeld", "s"), mos("xelo", "s"), tap("VSS")],
 
     # Miller network and the lower clamp's capacitor
-    [cap("xcc", "down"), res("xrz", "bottom", count=12), cap("xccl", "down")],
+    [cap("xcc", "down"), res("xrz", "bottom", count=10), cap("xccl", "down")],
 ]
 
 # The gain network's tap sees about 200 kOhm, where 10 fF costs about a degree of phase margin.

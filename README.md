@@ -24,34 +24,34 @@ Rows that count with the core extracted, and the loop rows of the drawn blocks:
 | row | limit | schematic | core extracted | status |
 | --- | --- | --- | --- | --- |
 | PSRR at 10 Hz, active, 10 mA | at least 46 dB | 58.9 dB at ss (61.4 tt, 65.3 ff) | 58.9 dB at ss (61.4 tt, 65.3 ff) | met |
-| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 41.5 dB at ss (42.6 tt, 43.1 ff) | 40.2 dB at ss (41.4 tt, 42.0 ff) | met |
-| PSRR at 1 MHz, active, 10 mA (stretch) | at least 20 dB | 7.3 dB at ss | 5.8 dB at ss | missed |
+| PSRR at 100 kHz, active, 10 mA | at least 32 dB | 41.6 dB at ss (42.7 tt, 43.2 ff) | 40.3 dB at ss (41.4 tt, 42.0 ff) | met |
+| PSRR at 1 MHz, active, 10 mA (stretch) | at least 20 dB | 9.2 dB at ss | 7.4 dB at ss | missed |
 | PSRR at 10 kHz, sleep, 1 mA | at least 30 dB | 47.4 dB at tt | 47.0 dB at tt | met |
 | regulation loop phase margin, active | at least 45 deg | 66.5 deg at ff | 67.4 deg at ff | met |
 | regulation loop phase margin, sleep | at least 45 deg | 64.8 deg at tt | 66.2 deg at tt | met |
-| feed-forward amplifier loop phase margin | at least 45 deg | 52.9 deg at tt (56.1 ss, 60.4 ff) | 49.2 deg at tt (52.1 ss, 57.2 ff) | met |
-| level shift loops' phase margin | at least 45 deg | 58.0 deg at ff (60.1 tt, 60.6 ss) | 57.0 deg at ff (59.4 tt, 61.2 ss) | met |
+| feed-forward amplifier loop phase margin | at least 45 deg | 56.4 deg at tt (60.3 ss, 63.0 ff) | 52.7 deg at tt (56.2 ss, 59.9 ff) | met |
+| level shift loops' phase margin | at least 45 deg | 58.0 deg at ff (60.1 tt, 60.5 ss) | 57.0 deg at ff (59.4 tt, 61.2 ss) | met |
 
 The other rows, with the core extracted:
 
 | row | limit | worst | where | status |
 | --- | --- | --- | --- | --- |
 | well below source under 10 mV ripple at 100 kHz | at most 0.3 V | 0.259 V | ss | met |
-| feed-forward output below its supply under ripple | at least 0.1 V | 0.134 V | ss | met |
+| feed-forward output below its supply under ripple | at least 0.1 V | 0.135 V | ss | met |
 | dc well shift, both ranges, 3 sigma | 0.18 to 0.22 V | 0.1931 to 0.2056 V | ff (low), ss (high) | met |
 | output at 1.15 V over both ranges, 3 sigma | 0.864 to 0.936 V | 0.8886 to 0.9090 V | ff | met |
-| load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 41.7 mV | ff | met |
+| load step 0.5 to 10 mA, 1 us edges | at most 100 mV | 41.8 mV | ff | met |
 | settling within 1 % after the edge | at most 2 us | 0.079 us | ss | met |
 | output error after start-up | at most 4 % | 0.076 % | ss | met |
-| well below source during start-up | at most 0.3 V | 0.239 V | tt | met |
+| well below source during start-up | at most 0.3 V | 0.237 V | tt | met |
 | quiescent current, active (tt) | at most 120 uA | 88.5 uA | tt | met |
 | quiescent current, sleep (tt) | at most 12 uA | 9.2 uA | tt | met |
-| range change under 1 mA (stretch) | at most 20 mV | 143.9 mV | ff | missed |
+| range change under 1 mA (stretch) | at most 20 mV | 143.8 mV | ff | missed |
 | whole circuit, settled output error, tt | at most 4 % | 0.30 % | tt | met |
 | whole circuit, settled output error, every corner | at most 4 % | 0.35 % | ss | met |
-| model against transistors, PSRR at 100 kHz (model) | at most 3 dB | 0.29 dB (0.27 ss, 0.03 ff) | tt | met |
+| model against transistors, PSRR at 100 kHz (model) | at most 3 dB | 0.65 dB (0.57 tt, 0.16 ff) | ss | met |
 
-The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. Every mismatch sample of regulation and well_level now finds its operating point, because the sweep's first point starts Newton's method from VOUT = 0.9 V and the well 0.2 V below the supply (doc/failures.md). The recorded runs with no locked row, each with the core extracted (`make corners`), are in the datasheet with their figures. K = WELL/VIN lies within 6.3 % of the pass device's optimum at every corner (ff_gain), the error amplifier keeps at least 53.4 dB at 10 Hz (ea_window), and a load step between 10 uA and 1 mA in sleep moves VOUT by at most 160 mV (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.360 V below the source (ripple), so 10 mV is the ripple that the datasheet allows. The supply_step run steps VIN by 20 and 50 mV both ways: the well recovers from every step within 3.0 to 9.7 ms, but the clamps hold it about 0.30 V below the source rather than 0.28 V, so a 20 mV drop takes it to 0.29 to 0.32 V and a 50 mV drop briefly to 0.39 to 0.44 V, and a 50 mV rise leaves ff_amp 0.06 V of headroom (design review finding 3, open in signoff/pending). The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
+The 1 uA that the bench sources into IBIAS comes on top of the quiescent current. Every mismatch sample of regulation and well_level now finds its operating point, because the sweep's first point starts Newton's method from VOUT = 0.9 V and the well 0.2 V below the supply (doc/failures.md). The recorded runs with no locked row, each with the core extracted (`make corners`), are in the datasheet with their figures. K = WELL/VIN lies within 7.0 % of the pass device's optimum at every corner (ff_gain), the error amplifier keeps at least 53.4 dB at 10 Hz (ea_window), and a load step between 10 uA and 1 mA in sleep moves VOUT by at most 160 mV (load_step_sleep). With 30 mV of ripple instead of 10 mV the well falls up to 0.360 V below the source (ripple), so 10 mV is the ripple that the datasheet allows. The supply_step run steps VIN by 20 and 50 mV both ways: the well recovers from every step within 3.0 to 9.7 ms, but the clamps hold it about 0.30 V below the source rather than 0.28 V, so a 20 mV drop takes it to 0.29 to 0.32 V and a 50 mV drop briefly to 0.39 to 0.44 V, and a 50 mV rise leaves ff_amp 0.06 V of headroom (design review finding 3, open in signoff/pending). The crossed corners are in doc/corner_crossings.md, every open item with its figure and reason is in signoff/pending, and the attempts on each missed row are in doc/failures.md.
 
 ## How it works
 
@@ -82,11 +82,11 @@ The `model` bench (`signoff sim signoff/abidingrail.toml model`, a command bench
 | PSRR | tt model / transistors | ss | ff |
 | --- | --- | --- | --- |
 | 10 Hz, 10 mA | 61.3 / 61.4 dB | 58.8 / 58.9 dB | 65.6 / 65.3 dB |
-| 100 kHz, 10 mA (model_psrr) | 41.7 / 41.4 dB, 0.29 dB apart | 40.5 / 40.2 dB, 0.27 dB apart | 41.9 / 42.0 dB, 0.03 dB apart |
-| 1 MHz, 10 mA | 7.5 / 6.6 dB | 6.7 / 5.8 dB | 7.9 / 7.2 dB |
-| 10 kHz, sleep, 1 mA | 47.0 / 47.0 dB | 46.6 / 47.7 dB | 48.0 / 49.1 dB |
+| 100 kHz, 10 mA (model_psrr) | 42.0 / 41.4 dB, 0.57 dB apart | 40.9 / 40.3 dB, 0.65 dB apart | 42.2 / 42.0 dB, 0.16 dB apart |
+| 1 MHz, 10 mA | 7.7 / 8.0 dB | 6.9 / 7.4 dB | 8.0 / 8.3 dB |
+| 10 kHz, sleep, 1 mA | 47.5 / 47.0 dB | 47.2 / 47.7 dB | 48.3 / 49.2 dB |
 
-With K set to 1, the model gives 26.4 dB at 100 kHz and tt, against 26.7 dB from the transistors with the well on VP (psrr_no_ff run). The planted fault of the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA. At slow and fast model_psrr stays met with it (0.31 and 1.07 dB), because at 100 kHz the ripple that the feed-forward leaves is set by K's 7.0 degree lag in the model more than by its size. At tt it is caught (14.98 dB), but by another route: with the patched card the model's operating point is found only by the transient fallback, which settles with the servo on the ground rail and the well on VIN, a second state that the model's equations allow (doc/failures.md has the figures). Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`, as the model bench and the records do.
+With K set to 1, the model gives 26.4 dB at 100 kHz and tt, against 26.7 dB from the transistors with the well on VP (psrr_no_ff run). The planted fault of the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA. It is not caught, and stands as a listed miss in signoff/pending: model_psrr stays met with it at every corner (1.00, 0.45 and 1.18 dB at tt, slow and fast), because at 100 kHz the ripple that the feed-forward leaves is set by K's lag (6.8 degrees from its 840 kHz pole in the tt card) more than by its size. The model's equations also allow a second state, with the servo on the ground rail and the well on VIN, where a run that falls back to the transient operating point can land (doc/failures.md has the figures). Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`, as the model bench and the records do.
 
 `make model` runs the model bench at the three corners and then the long records on the model, each a target of its own (`make records CORNER=tt`), whose JSON figures and plots go to build/model/records: the output spectrum under a seeded pseudo-random digital load (1 to 10 mA, a level each cycle of a 25 MHz clock, 1 ns edges, 1 ms) with 10 mV of 100 kHz ripple, 120 toggles of RANGE under 1 mA with the same ripple, and the load step of the load_step bench drawn with the transistors' record. Their figures are in the datasheet. The model has no clamps on the well and switches each block's parameters smoothly at a range change, so it gives 14 to 17 mV where the transistors' range_change run gives 113 to 144 mV, most of it in the first 30 ns after the pin moves, whose cause was not found (doc/failures.md); the toggles record shows the spread that the ripple's phase adds and not the size of a range change.
 
@@ -146,5 +146,5 @@ The project needs `signoff`, the sign-off tool installed on this machine, togeth
 | tests/ | pytest tests of the measurements and the sizing, with RC decks in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole regulator and each drawn block), the locked copies of the limits and the pending list |
 | layout/ | one drawing script per drawn block, their shared row and PCell helpers, the CDL writer for LVS, the substrate-tap check and the join of extracted devices |
-| runs/ | the configuration of the crossed corners, run outside CI |
+| runs/ | the configuration of the crossed corners, with its own row pm_ff_amp_sleep_10u_ss_rc_bcs, run outside CI |
 | doc/ | the datasheet and its plots (generated), the design review table, the design failures, the crossed-corner figures and the layout pictures |

@@ -8,8 +8,6 @@ make crossings
 
 which runs `signoff sim runs/crossings.toml regulation well_level psrr ea_window ff_loop level_loop --corner ss_hot,ff_cold,ff_low,ss_high,ff_rc_wcs,ss_rc_bcs --samples 0`, with pass_device, level_shift and ff_amp simulated from their extracted layouts and every other block from its schematic. No mismatch was simulated at these corners.
 
-These runs were made before the lower clamp's 4 pF capacitor was added to ff_amp (doc/failures.md) and were not repeated since, so ff_amp's figures here come from its earlier layout.
-
 | corner | transistors | supply | temperature | resistors and capacitors |
 | --- | --- | --- | --- | --- |
 | ss_hot | ss | 1.15 V | 85 C | wcs |
@@ -24,14 +22,14 @@ These runs were made before the lower clamp's 4 pF capacitor was added to ff_amp
 | row (limit) | ss_hot | ff_cold | ff_low | ss_high | ff_rc_wcs | ss_rc_bcs |
 | --- | --- | --- | --- | --- | --- | --- |
 | psrr_10hz (at least 46 dB) | 56.3 | 66.8 | 61.1 | 62.8 | 65.2 | 58.9 |
-| psrr_100khz (at least 32 dB) | 37.0 | 44.8 | 41.2 | 41.2 | 36.3 | 42.2 |
-| psrr_1mhz (stretch, at least 20 dB) | 3.8 | 9.9 | 6.3 | 6.7 | 5.1 | 8.1 |
-| pm_ff_amp (at least 45 deg) | 55.3 | 45.6 | 56.6 | 52.6 | 64.1 | 45.1 |
+| psrr_100khz (at least 32 dB) | 37.1 | 44.9 | 41.3 | 41.3 | 36.3 | 42.2 |
+| psrr_1mhz (stretch, at least 20 dB) | 5.0 | 11.3 | 7.4 | 8.3 | 6.5 | 9.2 |
+| pm_ff_amp (at least 45 deg) | 58.4 | 48.8 | 59.4 | 56.6 | 67.7 | 48.1 |
 | pm_level_shift (at least 45 deg) | 60.9 | 57.2 | 57.8 | 60.2 | 58.2 | 60.2 |
-| VOUT over both ranges (0.864 to 0.936 V) | 0.8990 to 0.8999 | 0.8997 to 0.9000 | 0.8994 to 0.9001 | 0.8996 to 0.8999 | 0.8996 to 0.9002 | 0.8993 to 0.8998 |
+| VOUT over both ranges (0.864 to 0.936 V) | 0.8990 to 0.8999 | 0.8997 to 0.9000 | 0.8994 to 0.9001 | 0.8995 to 0.8999 | 0.8996 to 0.9002 | 0.8993 to 0.8998 |
 | well shift over both ranges (0.18 to 0.22 V) | 0.1982 to 0.1991 | 0.1994 to 0.2001 | 0.1978 to 0.1991 | 0.1996 to 0.2002 | 0.1984 to 0.1997 | 0.1994 to 0.2000 |
 
-Every binding row holds at every crossed corner, and no block stopped working. The stretch row psrr_1mhz is missed here as at the sign-off corners. The thinnest margin is ff_amp's in sleep at 10 uA: 45.1 degrees with ss transistors and bcs resistors and capacitors, and 45.6 degrees at ff and 0 C, where its crossover is highest (377 and 401 kHz against 326 kHz at tt). These two cases are not rows of the project's configuration.
+Every binding row holds at every crossed corner, and no block stopped working. The stretch row psrr_1mhz is missed here as at the sign-off corners. The thinnest margin is ff_amp's in sleep at 10 uA, where its crossover is highest: 48.1 degrees at 379 kHz with ss transistors and bcs resistors and capacitors, and 48.8 degrees at 403 kHz at ff and 0 C (328 kHz at tt). The first of these is kept as a row of runs/crossings.toml, pm_ff_amp_sleep_10u_ss_rc_bcs (at least 45 degrees), so that `make crossings` judges it by name.
 
 ## Error amplifier window
 

@@ -116,13 +116,13 @@ The first model's operating point failed at fast in the active range and at tt i
 
 ## K's pole in the model
 
-The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg at 1 MHz and 0.12 at 10 MHz, well_active run of the model bench, tt), which one pole cannot follow. The fit of K, the servo's corner and K's pole stops at 1 MHz and weights 100 kHz ten times. The model's PSRR at 1 MHz is therefore 0.6 to 0.9 dB above the transistors' (model bench, all corners).
+The feed-forward amplifier's own loop peaks near 1 MHz (WELL/VIN 4.5 at -61 deg at 1 MHz and 0.12 at 10 MHz, well_active run of the model bench, tt), which one pole cannot follow. The fit of K, the servo's corner and K's pole stops at 1 MHz and weights 100 kHz ten times. The model's PSRR at 1 MHz was therefore 0.6 to 0.9 dB above the transistors' (model bench, all corners); with R_Z at 200 kOhm it is 0.3 to 0.5 dB below them (7.66 against 8.00 dB at tt, 6.91 against 7.37 at slow, 7.96 against 8.30 at fast, make model).
 
-## The model fault is caught at tt alone
+## The model fault is not caught
 
-The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.35 in place of 6.83 at tt). At slow and fast model_psrr stays met with the patch, at 0.31 and 1.07 dB (model bench on a patched copy, in the sign-off run's faults check). K's size moves the model's PSRR at 100 kHz by little, because the ripple that the feed-forward leaves there is set by K's lag (-7.0 deg at tt in the model): with K held fixed in the fitted card at tt, the model gives 40.2, 41.4, 41.7, 41.3 and 41.0 dB at K = 6.0, 6.35, 6.5, 7.0 and 7.1, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). At K = 7.2 gmin and source stepping fail as well, and the transient fallback lands in the second state described below (26.4 dB).
+The planted fault in the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA (6.32 in place of 6.80 at tt). With the patch model_psrr stays met at every corner, at 1.00, 0.45 and 1.18 dB at tt, slow and fast, against 0.57, 0.65 and 0.16 dB without it (model bench on a patched copy, in the sign-off run's faults check, and `make model`). K's size moves the model's PSRR at 100 kHz by little (0.43, 0.20 and 1.02 dB here), because the ripple that the feed-forward leaves there is set by K's lag (atan(100 / 840) = 6.8 deg at 100 kHz from the 840 kHz pole of the tt card): with K held fixed in the tt card fitted before R_Z became 200 kOhm, the model gave 40.2, 41.4, 41.7, 41.3 and 41.0 dB at K = 6.0, 6.35, 6.5, 7.0 and 7.1, and 26.4 dB at K = 1 (the transistors give 26.7 dB with the well on VP, psrr_no_ff run, tt). The same patch moves the model's sleep PSRR at 10 kHz by 9.2, 10.9 and 4.8 dB (38.3 against 47.5 dB at tt), which no locked row compares. The fault is a listed miss in signoff/pending.
 
-At tt the patch is caught, and by another route. With the patched card, gmin and source stepping find no operating point of the model, and the transient fallback settles in the model's second equilibrium: the servo state VQ on the ground rail (its inner node at -0.975 V) and the well held at VIN by its rail clamp (inner node at +0.199 V, where 0 is VP). With VQ at 0 V the well's target K x VP exceeds VIN for any K above 1.2, so the equations allow that state for every card. The well then carries no feed-forward, and the model gives 26.40 dB at 100 kHz against the transistors' 41.37 dB, 14.98 dB apart (model_psrr at most 3 dB). The same card with ff_amp's extraction before its substrate taps, whose parameters differ by under 0.6 % (K's pole 918 against 923 kHz), converged by gmin stepping and matched within 0.87 dB. The catch at tt therefore rests on where the solver lands, not on K. The same patch takes the sleep range's K at 10 uA in place of 1 mA and moves the model's sleep PSRR at 10 kHz by 4.8 to 10.1 dB, which no locked row compares.
+With ff_amp's extraction before R_Z changed, the patch was caught at tt, and by another route. Gmin and source stepping found no operating point of the patched model, and the transient fallback settled in the model's second equilibrium: the servo state VQ on the ground rail (its inner node at -0.975 V) and the well held at VIN by its rail clamp (inner node at +0.199 V, where 0 is VP). With VQ at 0 V the well's target K x VP exceeds VIN for any K above 1.2, so the equations allow that state for every card. The well then carried no feed-forward, and the model gave 26.40 dB at 100 kHz against the transistors' 41.37 dB, 14.98 dB apart. With the new card, gmin stepping finds the normal operating point of the patched model at tt and slow and plain Newton at fast (model bench logs of the faults check), so that catch is gone. It rested on where the solver landed, not on K, and the second equilibrium is still allowed by the model's equations.
 
 ## ff_amp oscillated after a supply drop
 
@@ -146,6 +146,14 @@ Three parts of ff_amp's NMOS lay more than 20 um from a substrate tap, against t
 
 The new extraction also left the ff_gain run at ss and 0 C without an operating point at 1.15 V, active and 0.5 mA (signoff sim, ff_gain, slow). Started from VOUT = 0.9 V (`.nodeset`), as regulation and well_level are, it converges; with gmin stepping from the start in place of the nodeset, or with both, its worst deviation from the optimum K is the same 6.25 %.
 
+## ff_amp's sleep margin with ss transistors and bcs passives
+
+Run again on the layout with the substrate taps, the crossed corners gave ff_amp's loop 44.91 degrees at a 377 kHz crossover in sleep at 10 uA with ss transistors, 1.15 V, 0 C and bcs resistors and capacitors (`signoff sim runs/crossings.toml ff_loop --corner ss_rc_bcs`, ff_amp extracted), against at least 45 (pm_ff_amp). With ff_amp from its schematic the same case gave 48.82 degrees, so the drawn block's parasitics took 3.9 degrees there; at tt the taps alone had taken 0.12 degrees (ff_loop, 51.07 to 50.95 degrees). The bcs capacitors make C_M smallest and so raise the crossover, and the Miller network's zero lay far above it. At this operating point xout carries 0.53 uA with a gm of 18.1 uS (operating point, ff_amp from its schematic, ss_rc_bcs, sleep, 10 uA), so its 1/gm of 55 kOhm cancels about half of the 120 kOhm R_Z, and the zero sat at 1/(2 pi x 0.55 pF x (120 - 55) kOhm) = 4.5 MHz (nominal C_M and R_Z), worth atan(0.377 / 4.5) = 4.8 degrees at the crossover.
+
+R_Z is now one 200 kOhm unit of the gain network (l = 393.5 um, ten segments in the layout, outline unchanged). The zero moves to 1/(2 pi x 0.55 pF x 145 kOhm) = 2.0 MHz, worth atan(0.379 / 2.0) = 10.7 degrees, and the case gives 48.10 degrees at 379 kHz (make crossings, ff_amp drawn and extracted again). The 5.9 degrees reckoned come out as 3.2 in the run. The reckoning leaves out the pole that R_Z makes with VN1's own capacitance, and the difference was not traced further. The case is now the row pm_ff_amp_sleep_10u_ss_rc_bcs of runs/crossings.toml. At the sign-off corners pm_ff_amp went from 49.2, 52.1 and 57.2 degrees to 52.7, 56.2 and 59.9 degrees at tt, ss and ff, and psrr_1mhz at ss from 5.82 to 7.37 dB (signoff run, core extracted). K at 100 kHz falls a little further below K at 1 kHz in sleep: 5.4 % at ss, 1.32 V and 1 mA (6.62 against 7.00) where it was 4.7 % (6.67), and the worst deviation from the optimum K went from 6.3 to 7.0 % (ff_gain, make corners). No row reads K, and psrr_sleep_10khz stays 47.0 dB at tt.
+
+Before the redraw, these changes were tried on the earlier extraction with one device edited by hand (ff_loop at ss_rc_bcs, psrr at ss and 0 C). A 9 % larger C_M (19.9 um side) gave 47.31 degrees at 361 kHz but took psrr_100khz from 40.19 to 39.85 dB; 45 fF for C_F in place of 30 fF gave 46.67 degrees but took psrr_1mhz from 5.82 to 5.31 dB; R_Z of 142 and 163 kOhm gave 45.81 and 46.63 degrees. R_Z of 200 kOhm gave 48.09 degrees, psrr_1mhz 7.38 dB and psrr_100khz 40.28 dB, and left the listed misses where they were: range_change at ff and 85 C 143.80 mV against 143.85, and in supply_step the peak well drop 0.4203, 0.4365 and 0.3946 V and the headroom after a 50 mV rise 0.0607, 0.0605 and 0.0589 V at tt, ss and ff, each within 0.1 mV of the run before.
+
 # Attempts on rows of the specification
 
 Each figure names its bench and corner. A row is missed where its last attempt says so.
@@ -167,6 +175,10 @@ Each figure names its bench and corner. A row is missed where its last attempt s
 ## psrr_sleep_10khz and pm_ff_amp at ff and 85 C, met
 
 In sleep K is set mostly by the rppd across r_ff, because the replica current is small, and with 133 kOhm there K stayed near 4.4 against an optimum of about 6.4, which gave 29.4 to 29.8 dB at ff (psrr_sleep, schematic). With seven R2 units ff_amp's margin in sleep at ff fell to 41.5 degrees (ff_loop). A larger Miller capacitor and 67 kOhm across r_ff gave 30.3 dB and 49.4 degrees, and the final network with the 3/4 uA sleep tail gives 46.8 dB or more in sleep (psrr_sleep, signoff sim, every corner).
+
+## pm_ff_amp_sleep_10u_ss_rc_bcs (at least 45 deg), met
+
+1. R_Z from 120 to 200 kOhm (see "ff_amp's sleep margin with ss transistors and bcs passives" above): 48.10 degrees at 379 kHz, up from 44.91 (make crossings, ff_amp extracted).
 
 ## psrr_1mhz (stretch, at least 20 dB), missed
 
