@@ -56,7 +56,7 @@ xosa WELL VBNA VSS VSS sg13_lv_nmos w=16u l=2u ng=16 ; 16 uA active
 
 * Miller compensation
 xrz VN1 VNZ VSS rppd w=0.5u l=393.5u ; one 200 kOhm unit, zero near 1.5 MHz, keeps the sleep margin with bcs capacitors
-xcc VNZ WELL cap_cmim w=19.1u l=19.1u ; 0.55 pF, sleep margin above 50 deg
+xcc VNZ WELL cap_cmim w=19.1u l=19.1u ; 0.55 pF, sleep margin above 50 deg at tt, ss and ff
 
 * clamp thresholds, a PMOS line at 1/16 uA a unit
 xcb1 VCB VBN CBS1 VSS sg13_lv_nmos w=1u l=2u ; 1/8 uA

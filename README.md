@@ -86,7 +86,7 @@ The `model` bench (`signoff sim signoff/abidingrail.toml model`, a command bench
 | 1 MHz, 10 mA | 7.7 / 8.0 dB | 6.9 / 7.4 dB | 8.0 / 8.3 dB |
 | 10 kHz, sleep, 1 mA | 47.5 / 47.0 dB | 47.2 / 47.7 dB | 48.3 / 49.2 dB |
 
-With K set to 1, the model gives 26.4 dB at 100 kHz and tt, against 26.7 dB from the transistors with the well on VP (psrr_no_ff run). The planted fault of the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA. It is not caught, and stands as a listed miss in signoff/pending: model_psrr stays met with it at every corner (1.00, 0.45 and 1.18 dB at tt, slow and fast), because at 100 kHz the ripple that the feed-forward leaves is set by K's lag (6.8 degrees from its 840 kHz pole in the tt card) more than by its size. The model's equations also allow a second state, with the servo on the ground rail and the well on VIN, where a run that falls back to the transient operating point can land (doc/failures.md has the figures). Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`, as the model bench and the records do.
+With K set to 1, the model gives 26.4 dB at 100 kHz and tt, against 26.7 dB from the transistors with the well on VP (psrr_no_ff run). The planted fault of the parameter script reads the feed-forward runs lightest load first, so that the model's K at 10 mA is the K at 0.5 mA. It is not caught, and stands as a listed miss in signoff/pending with its figures: model_psrr stays met with it at every corner, because at 100 kHz the ripple that the feed-forward leaves is set by K's lag (6.8 degrees from its 840 kHz pole in the tt card) more than by its size. The model's equations also allow a second state, with the servo on the ground rail and the well on VIN, where a run that falls back to the transient operating point can land (doc/failures.md has the figures). Decks that use the model set `.nodeset v(vin)=VDD v(vout)=0.9`, as the model bench and the records do.
 
 `make model` runs the model bench at the three corners and then the long records on the model, each a target of its own (`make records CORNER=tt`), whose JSON figures and plots go to build/model/records: the output spectrum under a seeded pseudo-random digital load (1 to 10 mA, a level each cycle of a 25 MHz clock, 1 ns edges, 1 ms) with 10 mV of 100 kHz ripple, 120 toggles of RANGE under 1 mA with the same ripple, and the load step of the load_step bench drawn with the transistors' record. Their figures are in the datasheet. The model has no clamps on the well and switches each block's parameters smoothly at a range change, so it gives 14 to 17 mV where the transistors' range_change run gives 113 to 144 mV, most of it in the first 30 ns after the pin moves, whose cause was not found (doc/failures.md); the toggles record shows the spread that the ripple's phase adds and not the size of a range change.
 

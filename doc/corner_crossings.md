@@ -29,7 +29,7 @@ which runs `signoff sim runs/crossings.toml regulation well_level psrr ea_window
 | VOUT over both ranges (0.864 to 0.936 V) | 0.8990 to 0.8999 | 0.8997 to 0.9000 | 0.8994 to 0.9001 | 0.8995 to 0.8999 | 0.8996 to 0.9002 | 0.8993 to 0.8998 |
 | well shift over both ranges (0.18 to 0.22 V) | 0.1982 to 0.1991 | 0.1994 to 0.2001 | 0.1978 to 0.1991 | 0.1996 to 0.2002 | 0.1984 to 0.1997 | 0.1994 to 0.2000 |
 
-Every binding row holds at every crossed corner, and no block stopped working. The stretch row psrr_1mhz is missed here as at the sign-off corners. The thinnest margin is ff_amp's in sleep at 10 uA, where its crossover is highest: 48.1 degrees at 379 kHz with ss transistors and bcs resistors and capacitors, and 48.8 degrees at 403 kHz at ff and 0 C (328 kHz at tt). The first of these is kept as a row of runs/crossings.toml, pm_ff_amp_sleep_10u_ss_rc_bcs (at least 45 degrees), so that `make crossings` judges it by name.
+Every binding row holds at every crossed corner, and no block stopped working. The stretch row psrr_1mhz is missed here as at the sign-off corners. The thinnest margin is ff_amp's in sleep at 10 uA, where its crossover is highest: 48.1 degrees at 379 kHz with ss transistors and bcs resistors and capacitors, and 48.8 degrees at 403 kHz at ff and 0 C, against 325 kHz at tt in the sign-off run. The first of these is kept as a row of runs/crossings.toml, pm_ff_amp_sleep_10u_ss_rc_bcs (at least 45 degrees), so that `make crossings` judges it by name.
 
 ## Error amplifier window
 

@@ -148,11 +148,11 @@ The new extraction also left the ff_gain run at ss and 0 C without an operating 
 
 ## ff_amp's sleep margin with ss transistors and bcs passives
 
-Run again on the layout with the substrate taps, the crossed corners gave ff_amp's loop 44.91 degrees at a 377 kHz crossover in sleep at 10 uA with ss transistors, 1.15 V, 0 C and bcs resistors and capacitors (`signoff sim runs/crossings.toml ff_loop --corner ss_rc_bcs`, ff_amp extracted), against at least 45 (pm_ff_amp). With ff_amp from its schematic the same case gave 48.82 degrees, so the drawn block's parasitics took 3.9 degrees there; at tt the taps alone had taken 0.12 degrees (ff_loop, 51.07 to 50.95 degrees). The bcs capacitors make C_M smallest and so raise the crossover, and the Miller network's zero lay far above it. At this operating point xout carries 0.53 uA with a gm of 18.1 uS (operating point, ff_amp from its schematic, ss_rc_bcs, sleep, 10 uA), so its 1/gm of 55 kOhm cancels about half of the 120 kOhm R_Z, and the zero sat at 1/(2 pi x 0.55 pF x (120 - 55) kOhm) = 4.5 MHz (nominal C_M and R_Z), worth atan(0.377 / 4.5) = 4.8 degrees at the crossover.
+Run again on the layout with the substrate taps, the crossed corners gave ff_amp's loop 44.91 degrees at a 377 kHz crossover in sleep at 10 uA with ss transistors, 1.15 V, 0 C and bcs resistors and capacitors (`signoff sim runs/crossings.toml ff_loop --corner ss_rc_bcs`, ff_amp extracted), against at least 45 (pm_ff_amp). With ff_amp from its schematic the same case gave 48.82 degrees, so the drawn block's parasitics took 3.9 degrees there; at tt the taps alone had taken 0.12 degrees (ff_loop in make layout, 51.07 to 50.95 degrees). The bcs capacitors make C_M smallest and so raise the crossover, and the Miller network's zero lay far above it. At this operating point xout carries 0.53 uA with a gm of 18.1 uS (operating point, ff_amp from its schematic, ss_rc_bcs, sleep, 10 uA), so its 1/gm of 55 kOhm cancels about half of the 120 kOhm R_Z, and the zero sat at 1/(2 pi x 0.55 pF x (120 - 55) kOhm) = 4.5 MHz (nominal C_M and R_Z), worth atan(0.377 / 4.5) = 4.8 degrees at the crossover.
 
 R_Z is now one 200 kOhm unit of the gain network (l = 393.5 um, ten segments in the layout, outline unchanged). The zero moves to 1/(2 pi x 0.55 pF x 145 kOhm) = 2.0 MHz, worth atan(0.379 / 2.0) = 10.7 degrees, and the case gives 48.10 degrees at 379 kHz (make crossings, ff_amp drawn and extracted again). The 5.9 degrees reckoned come out as 3.2 in the run. The reckoning leaves out the pole that R_Z makes with VN1's own capacitance, and the difference was not traced further. The case is now the row pm_ff_amp_sleep_10u_ss_rc_bcs of runs/crossings.toml. At the sign-off corners pm_ff_amp went from 49.2, 52.1 and 57.2 degrees to 52.7, 56.2 and 59.9 degrees at tt, ss and ff, and psrr_1mhz at ss from 5.82 to 7.37 dB (signoff run, core extracted). K at 100 kHz falls a little further below K at 1 kHz in sleep: 5.4 % at ss, 1.32 V and 1 mA (6.62 against 7.00) where it was 4.7 % (6.67), and the worst deviation from the optimum K went from 6.3 to 7.0 % (ff_gain, make corners). No row reads K, and psrr_sleep_10khz stays 47.0 dB at tt.
 
-Before the redraw, these changes were tried on the earlier extraction with one device edited by hand (ff_loop at ss_rc_bcs, psrr at ss and 0 C). A 9 % larger C_M (19.9 um side) gave 47.31 degrees at 361 kHz but took psrr_100khz from 40.19 to 39.85 dB; 45 fF for C_F in place of 30 fF gave 46.67 degrees but took psrr_1mhz from 5.82 to 5.31 dB; R_Z of 142 and 163 kOhm gave 45.81 and 46.63 degrees. R_Z of 200 kOhm gave 48.09 degrees, psrr_1mhz 7.38 dB and psrr_100khz 40.28 dB, and left the listed misses where they were: range_change at ff and 85 C 143.80 mV against 143.85, and in supply_step the peak well drop 0.4203, 0.4365 and 0.3946 V and the headroom after a 50 mV rise 0.0607, 0.0605 and 0.0589 V at tt, ss and ff, each within 0.1 mV of the run before.
+Before the redraw, these changes were tried on the earlier extraction with one device edited by hand (ff_loop at ss_rc_bcs, psrr at ss and 0 C). An 8.5 % larger C_M (19.9 um side, (19.9 / 19.1)^2 = 1.085) gave 47.31 degrees at 361 kHz but took psrr_100khz from 40.19 to 39.85 dB; 45 fF for C_F in place of 30 fF gave 46.67 degrees but took psrr_1mhz from 5.82 to 5.31 dB; R_Z of 142 and 163 kOhm gave 45.81 and 46.63 degrees. R_Z of 200 kOhm gave 48.09 degrees, psrr_1mhz 7.38 dB and psrr_100khz 40.28 dB, and left the listed misses where they were: range_change at ff and 85 C 143.80 mV against 143.85, and in supply_step the peak well drop 0.4203, 0.4365 and 0.3946 V and the headroom after a 50 mV rise 0.0607, 0.0605 and 0.0589 V at tt, ss and ff, each within 0.1 mV of the run before.
 
 # Attempts on rows of the specification
 
